@@ -1,0 +1,30 @@
+# ==============================================================================
+#  munvik.tcl   Package root, loads every concern of munvik
+# ==============================================================================
+
+namespace eval ::munvik {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ------------------------------------------------------------------------------
+#  Concerns
+# ------------------------------------------------------------------------------
+
+foreach concern {
+    cells.tcl
+    xschem.tcl
+    layout/devices.tcl
+    layout/arrays.tcl
+    layout/rings.tcl
+    layout/routing.tcl
+    layout/floorplan.tcl
+    check/gds.tcl
+    check/guard_rings.tcl
+} {
+    set path [file join [file dirname [info script]] $concern]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+package provide munvik 0.1
