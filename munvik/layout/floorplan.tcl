@@ -1,0 +1,240 @@
+# ==============================================================================
+#  floorplan.tcl   Group cell placement, Magic script and run
+# ==============================================================================
+
+namespace eval ::munvik::layout {
+    variable plans {
+        input_pair {
+            kind    pmos_pair
+            sides   {inp top  inn bottom}
+            left    {inp inn}
+            right   {fold_p fold_n tail}
+            rings   {{ntap tail} {ptap vss}}
+        }
+        sink_mirror {
+            kind    nmos_group
+            sides   {vbn top}
+            left    {vbn}
+            right   {fold_p fold_n vss}
+            rings   {{ptap vss}}
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  Cell
+# ------------------------------------------------------------------------------
+
+proc ::munvik::layout::plan {cell} {
+    variable plans
+    if {![dict exists $plans $cell]} {
+        error "no layout plan for cell $cell"
+    }
+    return [dict get $plans $cell]
+}
+
+proc ::munvik::layout::draw {description} {
+    reset
+    set cell  [dict get $description name]
+    set plan  [plan $cell]
+    set model [dict get $description dummies model]
+    set width [dict get $description dummies width]
+    set length [dict get $description dummies length]
+    foreach device [dict get $description devices] {
+        if {[dict get $device width] != $width
+            || [dict get $device length] != $length
+            || [dict get $device model] ne $model} {
+            error "$cell devices must share model, width and length"
+        }
+    }
+
+    set rows    [expand_rows $description]
+    set height  [nm $width]
+    set channel [rule channel]
+    set pitch   [expr {$height + 2 * $channel + [rule row_gap]}]
+    set count   [llength $rows]
+
+    # Rows, top row first
+    set placed {}
+    set longest 0
+    for {set r 0} {$r < $count} {incr r} {
+        set y [expr {($count - 1 - $r) * $pitch + $channel}]
+        set fingers [llength [dict get [lindex $rows $r] fingers]]
+        set row [finger_row $model $width $length $fingers $y]
+        lappend placed $row
+        set longest [expr {max($longest, [dict get $row length])}]
+    }
+    set devices_box [list 0 $channel $longest \
+                         [expr {($count - 1) * $pitch + $channel + $height}]]
+
+    # Routing
+    set spines [plan_spines [dict get $plan left] [dict get $plan right] \
+                    0 $longest]
+    foreach row $rows row_placed $placed {
+        gate_rails $row $row_placed [dict get $plan sides] $spines
+        strip_rails $row $row_placed $spines
+    }
+
+    # Rings, inner first
+    set x1 [expr {$longest}]
+    set x2 0
+    dict for {net span} $spines {
+        set x1 [expr {min($x1, [lindex $span 0])}]
+        set x2 [expr {max($x2, [lindex $span 1])}]
+    }
+    set clear [rule ring_clearance]
+    set box [list [expr {$x1 - $clear}] [expr {0 - $clear}] \
+                 [expr {$x2 + $clear}] \
+                 [expr {$count * $pitch - [rule row_gap] + $clear}]]
+    set rings {}
+    foreach ring [dict get $plan rings] {
+        lassign $ring type net
+        set outer [tap_ring $type {*}$box]
+        if {$type eq "ntap"} {
+            set well [rule well_overlap]
+            lassign $outer X1 Y1 X2 Y2
+            paint nwell [expr {$X1 - $well}] [expr {$Y1 - $well}] \
+                [expr {$X2 + $well}] [expr {$Y2 + $well}]
+            set outer [list [expr {$X1 - $well}] [expr {$Y1 - $well}] \
+                           [expr {$X2 + $well}] [expr {$Y2 + $well}]]
+        }
+        lappend rings [list $type $net $outer [lrange $outer 0 end]]
+        set box [lmap value $outer sign {-1 -1 1 1} {
+            expr {$value + $sign * [rule ring_gap]}
+        }]
+    }
+
+    # Spines cross every ring to the cell edge
+    lassign [lindex $rings end 2] edge_x1 edge_y1 edge_x2 edge_y2
+    paint_spines $spines $edge_y1 $edge_y2
+
+    # Straps and labels
+    set index 0
+    foreach ring [dict get $plan rings] {
+        lassign $ring type net
+        set drawn [lindex $rings $index]
+        if {[dict exists $spines $net]} {
+            ring_strap [ring_box $drawn] $spines $net
+        }
+        incr index
+    }
+    foreach port [dict get $description ports] {
+        if {[dict exists $spines $port]} {
+            lassign [dict get $spines $port] sx1 sx2
+            label $port metal3 $sx1 [expr {$edge_y2 - [nm 1.0]}] $sx2 $edge_y2
+            continue
+        }
+        set found 0
+        foreach drawn $rings {
+            if {[lindex $drawn 1] eq $port} {
+                lassign [ring_box $drawn] rx1 ry1 rx2 ry2
+                label $port metal1 [expr {$rx1 + [nm 2.0]}] $ry1 \
+                    [expr {$rx1 + [nm 3.0]}] [expr {$ry1 + [rule tap_width]}]
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "$cell port $port has neither spine nor ring"
+        }
+    }
+
+    return [dict create cell $cell kind [dict get $plan kind] \
+                devices_box $devices_box \
+                source [common_source $description] \
+                edge [list $edge_x1 $edge_y1 $edge_x2 $edge_y2]]
+}
+
+# The tap ring's own outer box, without the well around an n-tap ring.
+proc ::munvik::layout::ring_box {drawn} {
+    lassign $drawn type net outer
+    if {$type eq "ntap"} {
+        set well [rule well_overlap]
+        return [lmap value $outer sign {1 1 -1 -1} {
+            expr {$value + $sign * $well}
+        }]
+    }
+    return $outer
+}
+
+# ------------------------------------------------------------------------------
+#  Magic script and run
+# ------------------------------------------------------------------------------
+
+proc ::munvik::layout::script_text {cell} {
+    variable script
+    set lines [list \
+        "# [string repeat = 78]" \
+        "#  $cell.tcl   Magic layout script written by munvik/layout" \
+        "# [string repeat = 78]" \
+        "" \
+        "drc off" \
+        "snap internal" \
+        "cellname rename (UNNAMED) $cell" \
+        ""]
+    lappend lines {*}$script
+    lappend lines "" "select top cell" "save $cell" "gds write $cell" \
+        "puts \"munvik: layout $cell written\"" "quit -noprompt"
+    return "[join $lines \n]\n"
+}
+
+proc ::munvik::layout::groups_text {record} {
+    lassign [dict get $record devices_box] x1 y1 x2 y2
+    set box [lmap value [list $x1 $y1 $x2 $y2] {um $value}]
+    set cell [dict get $record cell]
+    set group [dict create kind [dict get $record kind] box $box]
+    if {[dict get $record kind] eq "pmos_pair"} {
+        dict set group source [dict get $record source]
+    }
+    return "cell $cell units 0.001 groups {$cell {$group}}\n"
+}
+
+proc ::munvik::layout::write_file {path text} {
+    set channel [open $path.partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.partial $path
+}
+
+proc ::munvik::layout::build {description outdir} {
+    global env
+    set cell [dict get $description name]
+    file mkdir $outdir
+    set record [draw $description]
+    write_file [file join $outdir $cell.tcl] [script_text $cell]
+
+    foreach stale [list $cell.mag $cell.gds] {
+        file delete -force [file join $outdir $stale]
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's magicrc cannot be found"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $rcfile]} {
+        error "the kit's magicrc $rcfile cannot be read"
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    set here [pwd]
+    cd $outdir
+    try {
+        set status [catch {
+            exec magic -dnull -noconsole -rcfile $rcfile $cell.tcl \
+                < /dev/null 2>@1
+        } output]
+    } finally {
+        cd $here
+    }
+    set log [file join $outdir $cell.magic.log]
+    write_file $log $output
+    if {![string match "*munvik: layout $cell written*" $output]} {
+        error "magic did not finish $cell; see $log"
+    }
+    foreach view [list $cell.mag $cell.gds] {
+        if {![file exists [file join $outdir $view]]} {
+            error "magic wrote no $view; see $log"
+        }
+    }
+    write_file [file join $outdir $cell.groups] [groups_text $record]
+    return $record
+}

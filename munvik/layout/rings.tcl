@@ -1,0 +1,52 @@
+# ==============================================================================
+#  rings.tcl   Tap guard rings with contacts and metal1
+# ==============================================================================
+
+namespace eval ::munvik::layout {}
+
+# Paints a closed tap ring whose inner edge is the box x1 y1 x2 y2, with a
+# licon and an mcon strip along each side and li and metal1 over the whole
+# ring. Returns the ring's outer box.
+proc ::munvik::layout::tap_ring {type x1 y1 x2 y2} {
+    switch -- $type {
+        ntap    { set tap nsd ; set contact nsc }
+        ptap    { set tap psd ; set contact psc }
+        default { error "no tap ring of type $type" }
+    }
+    set width [rule tap_width]
+    set X1 [expr {$x1 - $width}]
+    set Y1 [expr {$y1 - $width}]
+    set X2 [expr {$x2 + $width}]
+    set Y2 [expr {$y2 + $width}]
+
+    foreach layer [list $tap li metal1] {
+        ring_sides $layer $X1 $Y1 $X2 $Y2 $width
+    }
+
+    set half   [expr {[rule contact] / 2}]
+    set middle [expr {$width / 2}]
+    set cx1 [expr {$X1 + $middle - $half}]
+    set cy1 [expr {$Y1 + $middle - $half}]
+    set cx2 [expr {$X2 - $middle + $half}]
+    set cy2 [expr {$Y2 - $middle + $half}]
+    foreach layer [list $contact mcon] {
+        ring_sides $layer $cx1 $cy1 $cx2 $cy2 [rule contact]
+    }
+    return [list $X1 $Y1 $X2 $Y2]
+}
+
+proc ::munvik::layout::ring_sides {layer x1 y1 x2 y2 width} {
+    paint $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    paint $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    paint $layer $x1 [expr {$y1 + $width}] [expr {$x1 + $width}] \
+        [expr {$y2 - $width}]
+    paint $layer [expr {$x2 - $width}] [expr {$y1 + $width}] $x2 \
+        [expr {$y2 - $width}]
+}
+
+# Ties a ring's bottom side to the metal3 spine that crosses it.
+proc ::munvik::layout::ring_strap {ring spines net} {
+    lassign $ring x1 y1 x2 y2
+    set width [rule tap_width]
+    via_stack metal1 [spine_centre $spines $net] $y1 [expr {$y1 + $width}]
+}
