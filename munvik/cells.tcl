@@ -88,8 +88,8 @@ proc ::munvik::cells::role {sizing cell role} {
 # A description is a dict:
 #   ports    port names in subcircuit order
 #   devices  list of device dicts: name model width length fingers
-#            drain gate source body, where fingers counts repeated w=width
-#            instances of one finger each
+#            drain gate source body, where fingers counts fingers of one
+#            width each (the schematic multiplies one, the layout paints all)
 #   dummies  dict: model width length fingers net (drain, gate, source and
 #            body all on net)
 #   rows     list of rows, each a list of unit letters; a unit is two

@@ -519,12 +519,15 @@ proc ::munvik::xschem::netlist {cell views netlists} {
                 set status [lindex $code 0]
             }
             regsub {\n?child process exited abnormally$} $output {} output
-            error "xschem failed on $schematic with $status:\
-                   [string trim $output]"
+            set output [string trim $output]
+            if {$output eq ""} {
+                set output "no output"
+            }
+            error "xschem failed on $schematic with $status: $output"
         }
         set path [file join $directory $partial]
         if {![file exists $path]} {
-            error "xschem wrote no netlist of $cell: [string trim $output]"
+            error "xschem wrote no netlist of $cell from $schematic"
         }
         set channel [open $path r]
         set text [read $channel]

@@ -16,6 +16,11 @@ namespace eval ::driver {
         pending [file join $root signoff pending]]
 
     variable missPrefix munvik:miss:
+
+    variable summaryPattern [join {
+        {^(.*):} {\tTotal\t(\d+)} {\tPassed\t(\d+)} {\tSkipped\t(\d+)}
+        {\tFailed\t(\d+)$}
+    } ""]
 }
 
 # ------------------------------------------------------------------------------
@@ -163,6 +168,7 @@ proc ::driver::run_file {path} {
 # first one whose name starts the opening line.
 
 proc ::driver::parse {output} {
+    variable summaryPattern
     set results   {}
     set summaries {}
     set current   ""
@@ -192,8 +198,8 @@ proc ::driver::parse {output} {
         } elseif {[regexp {^==== (.+) FAILED$} $line]} {
             set opening $line
             set block [list $line]
-        } elseif {[regexp {^(.*):\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} \
-                       $line -> file total passed skipped failed]} {
+        } elseif {[regexp $summaryPattern $line -> file total passed \
+                       skipped failed]} {
             lappend summaries [dict create total $total passed $passed \
                                    skipped $skipped failed $failed]
         }
@@ -298,7 +304,8 @@ proc ::driver::judge {runs pending options} {
         lappend failures "pending       $problem"
     }
     foreach key [dict get $pending wildcards] {
-        lappend notes "note          $key names no single test and lists no miss"
+        lappend notes \
+            "note          $key names no single test and lists no miss"
     }
 
     # Files
@@ -332,7 +339,8 @@ proc ::driver::judge {runs pending options} {
                         set reason [dict get $pending misses $name reason]
                         lappend misses "listed miss   $name in $file ($reason)"
                     } else {
-                        lappend failures "failed        $name in $file\n[indented $detail]\n"
+                        lappend failures \
+                            "failed        $name in $file\n[indented $detail]\n"
                     }
                 }
                 skipped {
@@ -355,9 +363,13 @@ proc ::driver::judge {runs pending options} {
                               [dict get $row line] names no test that ran"
         }
     }
+    set folder [dict get $options folder]
+    if {![file isdirectory $folder]} {
+        lappend failures "no folder     [shown $folder]"
+    }
     if {![dict size $seen]} {
-        lappend failures "no test ran   in [shown [dict get $options folder]]\
-                          matching [dict get $options pattern]"
+        lappend failures "no test ran   in [shown $folder] matching\
+                          [dict get $options pattern]"
     }
 
     dict create passed $passed misses $misses failures $failures notes $notes

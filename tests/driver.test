@@ -86,7 +86,8 @@ test driver-2.3 {a listed miss naming no test that ran fails the run} -body {
 test driver-2.4 {a skipped test fails the run} -body {
     set run [drive skipped]
     list {*}[verdict $run] \
-        [printed $run "skipped       skipped-1.2 in *skipped.case (unsetConstraint)"]
+        [printed $run "skipped       skipped-1.2 in *skipped.case\
+                       (unsetConstraint)"]
 } -result {1 {0 listed misses} {1 passed, 1 failed} 1}
 
 test driver-2.5 {the wildcard miss row excuses no failure} -body {
@@ -97,13 +98,19 @@ test driver-2.5 {the wildcard miss row excuses no failure} -body {
 
 test driver-2.6 {a test name run by two files fails the run} -body {
     set run [drive duplicate]
-    list {*}[verdict $run] [printed $run "duplicate     duplicate-1.1 ran 2 times*"]
+    list {*}[verdict $run] \
+        [printed $run "duplicate     duplicate-1.1 ran 2 times*"]
 } -result {1 {0 listed misses} {2 passed, 1 failed} 1}
 
 test driver-2.7 {a folder without test files fails the run} -body {
     set run [drive empty]
     list {*}[verdict $run] [printed $run "no test ran   *"]
 } -result {1 {0 listed misses} {0 passed, 1 failed} 1}
+
+test driver-2.8 {a test folder that does not exist fails the run} -body {
+    set run [drive empty --folder [file join $cases nowhere]]
+    list {*}[verdict $run] [printed $run "no folder     *nowhere"]
+} -result {1 {0 listed misses} {0 passed, 2 failed} 1}
 
 # ------------------------------------------------------------------------------
 #  Pending file
@@ -124,7 +131,8 @@ foreach {number row message} {
 
 test driver-3.5 {a pending file that cannot be read fails the run} -body {
     set run [drive clean --pending [file join $cases clean missing]]
-    list {*}[verdict $run] [printed $run "pending       *missing cannot be read"]
+    list {*}[verdict $run] \
+        [printed $run "pending       *missing cannot be read"]
 } -result {1 {0 listed misses} {2 passed, 1 failed} 1}
 
 # ------------------------------------------------------------------------------
@@ -133,7 +141,8 @@ test driver-3.5 {a pending file that cannot be read fails the run} -body {
 
 foreach {number file passed message} {
     1 midway        1 "printed no tcltest summary line, exited with status 1"
-    2 inside        1 "stopped during test inside-1.2, printed no tcltest summary line"
+    2 inside        1 "stopped during test inside-1.2, printed no tcltest\
+                       summary line"
     3 no_summary    1 "printed no tcltest summary line"
     4 false_summary 2 "summary gives 3 total, 3 passed, 0 failed, 0 skipped\
                        but the output shows 2, 2, 0, 0"
@@ -149,7 +158,8 @@ foreach {number file passed message} {
 
 test driver-4.7 {a file holding no test fails the run} -body {
     set run [drive broken --pattern no_tests.case]
-    list {*}[verdict $run] [printed $run "file failed   *no_tests.case ran no test"]
+    list {*}[verdict $run] \
+        [printed $run "file failed   *no_tests.case ran no test"]
 } -result {1 {0 listed misses} {0 passed, 2 failed} 1}
 
 test driver-4.8 {every broken file is reported in one run} -body {

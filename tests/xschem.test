@@ -474,7 +474,7 @@ test xschem-8.3 "xschem exiting non-zero fails, leaving no netlist" -body {
 
 test xschem-8.4 "xschem writing no netlist fails" -body {
     failed_netlist [stub silent]
-} -match glob -result {1 {xschem wrote no netlist of input_pair*} {}}
+} -match glob -result {1 {xschem wrote no netlist of input_pair from */input_pair.sch} {}}
 
 test xschem-8.5 "a netlist without a .subckt line fails" -body {
     failed_netlist [stub nosubckt]
@@ -499,9 +499,38 @@ test xschem-8.8 "a schematic naming a missing symbol fails" -body {
         sky130_fd_pr/nokit_fet.sym} $text]
     close $channel
     failed_netlist xschem input_pair $broken
-} -match glob -result {1 {xschem failed on */input_pair.sch*} {}}
+} -match glob -result {1 {xschem failed on */input_pair.sch with exit status *} {}}
 
-test xschem-8.9 "a HOME without .xschem is given one" -setup {
+test xschem-8.9 "a netlist naming a missing symbol fails" -body {
+    ::munvik::xschem::check_netlist input_pair [join {
+        {.subckt input_pair inp inn fold_p fold_n tail vss}
+        {*  Mpair_p -  nokit_fet  IS MISSING !!!!}
+        {XMpair_n fold_n inn tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=5}
+        {+ nf=1 mult=8 m=8}
+        {.ends}
+    } \n] {inp inn fold_p fold_n tail vss} {Mpair_p Mpair_n}
+} -returnCodes error -result {netlist of input_pair lacks symbols:\
+*  Mpair_p -  nokit_fet  IS MISSING !!!!}
+
+test xschem-8.10 "a netlist short of an instance fails" -body {
+    ::munvik::xschem::check_netlist input_pair [join {
+        {.subckt input_pair inp inn fold_p fold_n tail vss}
+        {XMpair_n fold_n inn tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=5}
+        {.ends}
+    } \n] {inp inn fold_p fold_n tail vss} {Mpair_p Mpair_n}
+} -returnCodes error -result {netlist of input_pair has no instance XMpair_p}
+
+test xschem-8.11 "a netlist with an extra instance fails" -body {
+    ::munvik::xschem::check_netlist input_pair [join {
+        {.subckt input_pair inp inn fold_p fold_n tail vss}
+        {XMpair_n fold_n inn tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=5}
+        {XMextra fold_n inn tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=5}
+        {.ends}
+    } \n] {inp inn fold_p fold_n tail vss} {Mpair_n}
+} -returnCodes error -result {netlist of input_pair has 2 instances, its\
+schematic 1}
+
+test xschem-8.12 "a HOME without .xschem is given one" -setup {
     set saved $env(HOME)
     set env(HOME) [file join $work home]
     file mkdir $env(HOME)

@@ -10,6 +10,7 @@ namespace eval ::munvik::layout {
             left    {inp inn}
             right   {fold_p fold_n tail}
             rings   {{ntap tail} {ptap vss}}
+            well    tail
         }
         sink_mirror {
             kind    nmos_group
@@ -86,37 +87,42 @@ proc ::munvik::layout::draw {description} {
     set box [list [expr {$x1 - $clear}] [expr {0 - $clear}] \
                  [expr {$x2 + $clear}] \
                  [expr {$count * $pitch - [rule row_gap] + $clear}]]
+    set inner $box
     set rings {}
+    set edge  $box
     foreach ring [dict get $plan rings] {
         lassign $ring type net
         set outer [tap_ring $type {*}$box]
+        lappend rings [list $type $net $outer]
+        set edge $outer
+        set box [grow $outer [rule ring_gap]]
         if {$type eq "ntap"} {
-            set well [rule well_overlap]
-            lassign $outer X1 Y1 X2 Y2
-            paint nwell [expr {$X1 - $well}] [expr {$Y1 - $well}] \
-                [expr {$X2 + $well}] [expr {$Y2 + $well}]
-            set outer [list [expr {$X1 - $well}] [expr {$Y1 - $well}] \
-                           [expr {$X2 + $well}] [expr {$Y2 + $well}]]
+            set edge [grow $outer [rule well_overlap]]
+            set box  [grow $edge [rule ring_gap]]
         }
-        lappend rings [list $type $net $outer [lrange $outer 0 end]]
-        set box [lmap value $outer sign {-1 -1 1 1} {
-            expr {$value + $sign * [rule ring_gap]}
-        }]
+    }
+
+    # The well of a p-device group reaches past its n-tap ring
+    if {[dict exists $plan well]} {
+        set well [grow $inner [rule well_overlap]]
+        foreach drawn $rings {
+            if {[lindex $drawn 0] eq "ntap"} {
+                set well [grow [lindex $drawn 2] [rule well_overlap]]
+            }
+        }
+        paint nwell {*}$well
     }
 
     # Spines cross every ring to the cell edge
-    lassign [lindex $rings end 2] edge_x1 edge_y1 edge_x2 edge_y2
+    lassign $edge edge_x1 edge_y1 edge_x2 edge_y2
     paint_spines $spines $edge_y1 $edge_y2
 
     # Straps and labels
-    set index 0
-    foreach ring [dict get $plan rings] {
-        lassign $ring type net
-        set drawn [lindex $rings $index]
+    foreach drawn $rings {
+        lassign $drawn type net outer
         if {[dict exists $spines $net]} {
-            ring_strap [ring_box $drawn] $spines $net
+            ring_strap $outer $spines $net
         }
-        incr index
     }
     foreach port [dict get $description ports] {
         if {[dict exists $spines $port]} {
@@ -127,7 +133,7 @@ proc ::munvik::layout::draw {description} {
         set found 0
         foreach drawn $rings {
             if {[lindex $drawn 1] eq $port} {
-                lassign [ring_box $drawn] rx1 ry1 rx2 ry2
+                lassign [lindex $drawn 2] rx1 ry1 rx2 ry2
                 label $port metal1 [expr {$rx1 + [nm 2.0]}] $ry1 \
                     [expr {$rx1 + [nm 3.0]}] [expr {$ry1 + [rule tap_width]}]
                 set found 1
@@ -144,16 +150,10 @@ proc ::munvik::layout::draw {description} {
                 edge [list $edge_x1 $edge_y1 $edge_x2 $edge_y2]]
 }
 
-# The tap ring's own outer box, without the well around an n-tap ring.
-proc ::munvik::layout::ring_box {drawn} {
-    lassign $drawn type net outer
-    if {$type eq "ntap"} {
-        set well [rule well_overlap]
-        return [lmap value $outer sign {1 1 -1 -1} {
-            expr {$value + $sign * $well}
-        }]
-    }
-    return $outer
+proc ::munvik::layout::grow {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                 [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 }
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,51 @@
+# ==============================================================================
+#  Makefile   Build and test targets of Munvik
+# ==============================================================================
+
+SIZING  ?= tests/cases/provisional_sizing.tcl
+CELLS   := input_pair sink_mirror
+MUNVIK  := tclsh bin/munvik
+SOURCES := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
+
+VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym)
+NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+LAYOUT  := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
+
+.PHONY: all schematic layout test signoff clean
+
+# ------------------------------------------------------------------------------
+#  Main job
+# ------------------------------------------------------------------------------
+
+all: schematic layout
+
+schematic: $(VIEWS) $(NETLIST)
+
+layout: $(LAYOUT)
+
+build/views/%.sch build/views/%.sym: $(SIZING) $(SOURCES)
+	$(MUNVIK) schematic --sizing $(SIZING) --out build/views $*
+
+build/netlist/%.spice: build/views/%.sch build/views/%.sym
+	mkdir -p $(HOME)/.xschem
+	$(MUNVIK) netlist --views build/views --out build/netlist $*
+
+build/layout/%.gds: $(SIZING) $(SOURCES)
+	$(MUNVIK) layout --sizing $(SIZING) --out build/layout $*
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
+# Both steps run, so one failure does not hide the other.
+test: all
+	status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/folded_cascode.toml || status=1; \
+	exit $$status
+
+signoff: all
+	signoff run signoff/folded_cascode.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,281 @@
+..
+   =============================================================================
+    design_review.rst   Findings of the design review and their cover
+   =============================================================================
+
+=====================
+Munvik design review
+=====================
+
+1. Design and present state
+===========================
+
+Munvik sizes a PMOS-input folded-cascode OTA for SKY130 from gm/ID tables of
+nfet_01v8 and pfet_01v8, writes its xschem schematic and Magic layout, and
+hands the block to the machine's sign-off. The plan of this flow is set out in
+"Munvik architecture". Before design work the plan was searched for faults that
+a concrete case could show. Each fault found is kept below with its failing
+case, its severity, the fix taken into the plan and the test or run that must
+cover it. The findings of the first review are those of "Design review of the
+Munvik plan" and keep its numbers.
+
+Only part of the flow exists in this change. The parts in the table below are
+built now, and every other test named in this document is not built yet. A test
+that is not built yet is held by a row of the pending list, and that row is
+named beside it where one exists. No figure from a run is given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - State in this change
+   * - input_pair and sink_mirror
+     - xschem schematic, Magic layout, and sign-off DRC, LVS and extraction
+       of each cell
+   * - Guard-ring check
+     - The check, with tests that delete each ring in turn and a test that
+       removes only the strap of a ring
+   * - Finger model
+     - A comparison of the schematic and extracted operating points of one
+       cell, whose schematic draws each device as fingers of ``w=5 nf=1``
+       with ``mult``
+   * - CI
+     - The CI set-up, whose time on two cores is recorded once the benches run
+       on an extracted layout
+
+2. First review
+===============
+
+The first review worked concrete cases through the plan at the worst corners
+and found the thirteen faults listed in the table below. Finding 13 came up
+while the others were being checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 28 8 24 14 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - Pair gm/ID below the planned value
+     - At L = 0.15 um the pfet_01v8 pair peaks near a gm/ID of 12 at 125 C
+       instead of the 15.3 first assumed. A 300 uA tail then gives only about
+       47 to 50 MHz before wiring, and buying the lost gm with current takes
+       the supply past 800 uA.
+     - High
+     - gm1 is sized from the table's gm/ID at the hottest, slowest corner,
+       and Cout counts the inverting input's gate and the signal current lost
+       in the pair's rds. The branch current is a sizing variable held to the
+       supply row together with slew.
+     - Per-condition GBW and supply-current prediction of the sizing report,
+       and the gbw and supply_current rows of sign-off
+     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+   * - 2
+     - DC gain below 50 dB at the input level
+     - A plain follower holds the output at 0.42 V, where the sink and the
+       cascode get about 0.2 V each and the pair's low rds loads the folding
+       node. The first-guess core then gives 44.5 to 51.7 dB.
+     - High
+     - The follower benches carry a 0.48 V DC source in the feedback path, so
+       the inputs sit at 0.42 V and the output at 0.90 V. The folding-node
+       resistance counts the pair's rds, and the sinks and cascodes are long.
+     - dc_gain row at all 30 conditions, and a sizing test with unequal sink
+       and pair conductances
+     - Not built yet (``folded_cascode:spec:*``, ``munvik:sizing:*``)
+   * - 3
+     - Group cells without a schematic
+     - The group cells are signed off as cells of their own, but the plan drew
+       one flat schematic. LVS of each group cell would find no subcircuit to
+       compare against.
+     - High
+     - Every group cell gets its own schematic, symbol and netlist, and the
+       top schematic instantiates them. Dummies are drawn with drain, gate and
+       source on one net so that LVS drops them.
+     - Sign-off LVS of every listed cell
+     - Built in this change for input_pair and sink_mirror. Not built yet
+       for the other cells (``munvik:schematic:*``, ``munvik:layout:*``) and
+       the symbols (``munvik:symbol:*``)
+   * - 4
+     - Committed views equal to the built ones
+     - The stages wrote into the design folder, which made the committed and
+       the rebuilt view one file that the comparison could never fail.
+       Figures tied to a commit cannot match a later rebuild, because the
+       datasheet and model follow the sign-off run. The grid also has no
+       1.8 V point for a typical column.
+     - High
+     - Stages write to a build folder and the rebuilt entries compare the
+       committed copies with it. The datasheet and model are held by their
+       own tests, runs are named by command and input digest, and the typical
+       column comes from a sign-off simulation at tt, 27 C and 1.8 V.
+     - Sign-off rebuilt entries, and the datasheet's independent-run test
+     - Not built yet. The datasheet test is held by ``munvik:datasheet:*``, and
+       the rebuilt entries have no pending row of their own
+   * - 5
+     - Upper step level on the input window's edge
+     - At ss, -40 C and 1.62 V the highest input the pair accepts is about
+       0.52 to 0.57 V. That leaves 20 mV or less above the 0.50 V step level,
+       where 50 mV is required.
+     - Medium
+     - The bench levels are given once and the sizing reads them. It reports a
+       miss unless they lie 50 mV inside the predicted window at all 30
+       conditions, and the pair stays at the shortest lengths.
+     - A sizing test that fails just inside the margin, and the step and loop
+       rows at ss, -40 C and 1.62 V
+     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+   * - 6
+     - CI budget understated
+     - About 500 ngspice starts at 4 s of model loading each already take
+       17 minutes on two cores, and the fault builds repeat DRC and LVS. The
+       plan's total did not show CI ending within 60 minutes.
+     - Medium
+     - The budget was recounted to about 50 minutes on two cores. A fault's
+       build remakes only the stages after the one it touches and never the
+       tables, and the step deck's window is bounded.
+     - A timed CI run on two pinned cores when the benches first run on an
+       extracted layout, recorded in the README
+     - CI set-up built in this change. The timed run waits for the benches
+       (``folded_cascode:spec:*``) and its time will be recorded then
+   * - 7
+     - Output swing at 1.62 V (stretch row)
+     - At 1.62 V and 125 C the four stacked output devices get about 0.16 V
+       each, and the NMOS cascode and sink then give a lower-side gain near
+       38 dB.
+     - Medium
+     - None within this stack. The row stays and the sizing predicts it.
+       Where analysis and attempts show it out of reach it stays printed as
+       unmet with its best figure.
+     - output_swing stretch row at all 30 conditions
+     - Not built yet (``folded_cascode:spec:*``, ``munvik:sizing:*``)
+   * - 8
+     - 2 pi fault crashing instead of being caught
+     - With 2 pi dropped the slew row took over and the sizing lowered the
+       pair's gm/ID to about 4. The pair's source-gate voltage rose to 1.2 V
+       at -40 C and the follower lost its operating point, which is a crash
+       and not a catch.
+     - Medium
+     - Where slew is short the sizing raises the tail current and keeps the
+       pair's gm/ID, so the faulted OTA still works and misses GBW at about
+       27 MHz.
+     - The gbw fault entry of sign-off, and a sizing test that the faulted
+       design lies inside the input window
+     - Not built yet (``munvik:fault:*``, ``folded_cascode:faults:*``,
+       ``munvik:sizing:*``)
+   * - 9
+     - Guard-ring check passing with either pair ring
+     - The pair's n-tap well ring sits inside a p-tap ring. A check that asks
+       only for one closed ring around each group still passes when either of
+       the two is deleted.
+     - Medium
+     - The check holds each group to its own list of rings, with tap type,
+       nesting and continuity.
+     - Tests that delete each ring in turn, and the deleted guard ring fault
+     - Check and tests built in this change. The planted fault is not built
+       yet (``munvik:fault:*``, ``folded_cascode:faults:*``)
+   * - 10
+     - Inverse lookup clamping at the gm/ID peak
+     - A gm/ID of 15 for pfet_01v8 at L = 0.15 um and 125 C lies above the
+       curve's peak. Bisection returned the peak's VGS, so the current came
+       out 21% short while the report predicted a pass.
+     - Medium
+     - A wanted value above the peak is an error that names device, length,
+       corner, VDS and VSB with both values. Bisection runs only above the
+       peak, and the sizing asks for at most a set fraction of it.
+     - Lookup tests just above and just below the peak
+     - Not built yet (``munvik:tables:*``)
+   * - 11
+     - Prediction check at an open-loop operating point
+     - A bare OTA's output sits where its currents balance on several hundred
+       kilohm. A current mismatch of 0.5% moves it by 0.3 V and throws the
+       output devices' gds off by 15%.
+     - Medium
+     - The operating point runs in closed loop at the sized levels, as a
+       follower for three topologies and with a DC servo for the telescopic
+       one. Predicted VDS is printed beside the simulated value.
+     - Prediction tests of each topology
+     - Not built yet (``munvik:prediction:*``)
+   * - 12
+     - Settling band finer than the simulator's accuracy
+     - The 0.1% band is 150 uV wide, while default tolerances leave
+       millivolts of truncation error. A band centred on the input is never
+       entered because of the static gain error.
+     - Medium
+     - The step deck sets ``reltol=1e-5`` and a 20 ps largest step over the
+       settling window. The band is centred on the output's mean over the
+       last 10 ns of each half period.
+     - A test that runs the step deck at two tolerances and requires the
+       settling times to agree within 1 ns
+     - Not built yet (``folded_cascode:spec:*``)
+   * - 13
+     - Multi-finger device unlike its layout
+     - For nfet_01v8 at L = 0.15 um and VGS = 0.6 V one ``w=400 nf=80`` device
+       draws 395 uA, where 80 separate fingers of ``w=5`` draw 254 uA. Magic
+       extracts separate fingers, and a schematic written as total width
+       would be sized and simulated 55% away from what sign-off judges.
+     - High
+     - Tables, schematic and layout all describe one finger of ``w=5 nf=1``,
+       with the diffusion areas of a finger between shared diffusions. The
+       schematic repeats the finger with ``m`` and ``mult`` together.
+     - A comparison of one cell's schematic and extracted operating points,
+       and the prediction check with a device of many fingers
+     - Comparison built in this change. Prediction check not built yet
+       (``munvik:prediction:*``). Finger tables not built yet
+       (``munvik:tables:*``)
+
+3. Second review
+================
+
+A second review found the three faults listed in the table below. They are
+numbered with the letter S to keep them apart from the first review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 28 8 24 14 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - S1
+     - Datasheet and model tested before their measurements
+     - CI tests the datasheet and the Verilog-A model before the run whose
+       values they print exists. A sizing change that raises the supply
+       current from 600 to 700 uA still passes sign-off, and the committed
+       datasheet keeps the old figure.
+     - High
+     - After the sign-off run the datasheet and model are generated again
+       from that run's values. CI fails when a committed copy differs from
+       them by more than a stated rounding tolerance.
+     - The comparison of the committed datasheet and model with the copies
+       made from the sign-off run
+     - Not built yet (``munvik:datasheet:*``, ``munvik:veriloga:*``)
+   * - S2
+     - Guard ring not wired to its net
+     - A p-tap ring that is not connected to vss passes the tap type, nesting,
+       continuity and contact checks. LVS still matches, because the ring
+       reaches vss through the substrate.
+     - Medium
+     - The guard-ring check traces each ring to its required net through
+       metal and contacts only.
+     - A guard-ring test that removes only the strap of a ring
+     - Built in this change (guard-ring check)
+   * - S3
+     - Miller slew and zero equations
+     - The plan takes the Miller slew rate as Itail/CL, but the first stage
+       charges Cc. With Itail = 200 uA, Cc = 5 pF and CL = 20 pF that limit
+       is 40 V/us, not 10 V/us. The zero is written with gm2 where the second
+       stage's gm6 belongs, and with gm6/gm1 = 4 CL/Cc = 16 it lies at
+       16 GBW.
+     - High
+     - The Miller slew rate becomes the lesser of Itail/Cc and the output
+       stage current over CL, and the zero becomes gm6/(2 pi Cc).
+     - Tests of both equations against a simulated Miller OTA
+     - Not built yet (``munvik:equations:*``)
