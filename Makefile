@@ -11,7 +11,7 @@ VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).s
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUT  := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 
-.PHONY: all schematic layout test signoff clean
+.PHONY: all schematic layout check test signoff clean
 
 # ------------------------------------------------------------------------------
 #  Main job
@@ -37,10 +37,19 @@ build/layout/%.gds: $(SIZING) $(SOURCES)
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Both steps run, so one failure does not hide the other.
+check: layout
+	status=0; \
+	for cell in $(CELLS); do \
+	    $(MUNVIK) check guard_rings --gds build/layout/$$cell.gds \
+	        --groups build/layout/$$cell.groups || status=1; \
+	done; \
+	exit $$status
+
+# Every step runs, so one failure does not hide the next.
 test: all
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory check || status=1; \
 	signoff run signoff/folded_cascode.toml || status=1; \
 	exit $$status
 

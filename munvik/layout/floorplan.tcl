@@ -102,9 +102,10 @@ proc ::munvik::layout::draw {description} {
         }
     }
 
-    # The well of a p-device group reaches past its n-tap ring
+    # The well of a p-device group reaches past its n-tap ring, or halfway
+    # to the inner ring where there is none
     if {[dict exists $plan well]} {
-        set well [grow $inner [rule well_overlap]]
+        set well [grow $inner [expr {-[rule ring_clearance] / 2}]]
         foreach drawn $rings {
             if {[lindex $drawn 0] eq "ntap"} {
                 set well [grow [lindex $drawn 2] [rule well_overlap]]

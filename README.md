@@ -1,0 +1,79 @@
+<!--
+ ==============================================================================
+  README.md   Munvik datasheet: tool, commands and state
+ ==============================================================================
+-->
+
+# Munvik
+
+Munvik is a gm/ID sizing tool for SKY130 operational transconductance
+amplifiers, written in Tcl. It characterises the kit's nfet_01v8 and pfet_01v8
+with ngspice, sizes a topology from its tables and design equations, writes the
+xschem schematics and ngspice benches, emits the Magic layout scripts and
+writes the hand-over views. A block is finished only when the machine's
+`signoff` command ends its report with SIGNOFF PASS. The first block is a
+PMOS-input folded-cascode OTA for 1.62 to 1.98 V, a 5 pF load and a 10 uA
+reference.
+
+## 1. Commands
+
+Two commands build and test the project on a fresh machine, from the root of a
+clone.
+
+| command     | what it does |
+|-------------|--------------|
+| `make`      | writes the schematics, netlists and layouts of every cell into `build/` |
+| `make test` | runs the own test suite (`tests/all.tcl`), then `signoff run signoff/folded_cascode.toml` whole |
+
+`bash .ci/run` is the CI job. It installs what is missing, runs both commands
+with an empty HOME and prints the open items of `signoff/pending`.
+
+The command line behind the Makefile is `bin/munvik`.
+
+| subcommand | output |
+|------------|--------|
+| `munvik schematic --sizing FILE --out DIR` | xschem `CELL.sch` and `CELL.sym` |
+| `munvik netlist --views DIR --out DIR` | `CELL.spice`, netlisted by xschem in batch |
+| `munvik layout --sizing FILE --out DIR` | Magic script `CELL.tcl`, then `CELL.mag`, `CELL.gds` and the group record `CELL.groups` |
+| `munvik check guard_rings --gds FILE --groups FILE` | one line per guard ring and a last line PASS or FAIL |
+
+## 2. Tools
+
+The tools below must be on PATH, with the sky130A kit under `$PDK_ROOT`.
+
+| tool | use |
+|------|-----|
+| ngspice | operating points of the schematic and extracted netlists |
+| xschem | schematics, symbols and their netlists |
+| Magic | layout from the emitted scripts, extraction in tests |
+| netgen | LVS, run by `signoff` |
+| KLayout | DRC with the kit's deck, run by `signoff` |
+| Tcl 8.6 with tcllib and tcltest | the tool and its tests |
+| `signoff` | the project's sign-off, installed on the machine |
+
+`signoff` runs the kit's DRC and LVS, extracts parasitics, simulates the benches
+on the extracted netlists over the corners of the specification and holds each
+figure against its row. Its last line is the verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands on the
+pending list, and such a block is not signed off.
+
+## 3. State
+
+The table below gives what is built. Everything else of the specification is
+open and stands as a row of `signoff/pending`.
+
+| part | state |
+|------|-------|
+| cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC and LVS clean in sign-off |
+| sizes | the first-guess core of a provisional size file, `tests/cases/provisional_sizing.tcl` |
+| guard-ring check | `munvik check guard_rings`, with its tests |
+| planted faults | layout spacing cut, deleted guard ring around the pair |
+| tables, equations, sizing, benches, whole OTA, hand-over views | not built yet |
+
+The input pair is drawn as a common centroid in two rows (ABBA over BAAB) with
+a dummy finger at each row end, on its own n-well tied to the common source
+through an n-tap ring, inside a p-tap ring. The sink mirror interdigitates the
+two folding sinks and their reference in two rows with dummies at the ends,
+inside a p-tap ring. Every device is drawn as fingers of 5 um, and the
+schematic repeats that finger (`W=5 nf=1` with `mult`) so that it simulates
+like the extracted layout.
