@@ -114,8 +114,9 @@ while the others were being checked.
        own tests, runs are named by command and input digest, and the typical
        column comes from a sign-off simulation at tt, 27 C and 1.8 V.
      - Sign-off rebuilt entries, and the datasheet's independent-run test
-     - Not built yet. The datasheet test is held by ``munvik:datasheet:*``, and
-       the rebuilt entries have no pending row of their own
+     - Rebuilt entries built in this change for the schematics and symbols
+       of input_pair and sink_mirror. The datasheet test is not built yet
+       (``munvik:datasheet:*``)
    * - 5
      - Upper step level on the input window's edge
      - At ss, -40 C and 1.62 V the highest input the pair accepts is about
@@ -164,8 +165,7 @@ while the others were being checked.
        27 MHz.
      - The gbw fault entry of sign-off, and a sizing test that the faulted
        design lies inside the input window
-     - Not built yet (``munvik:fault:*``, ``folded_cascode:faults:*``,
-       ``munvik:sizing:*``)
+     - Not built yet (``munvik:fault:*``, ``munvik:sizing:*``)
    * - 9
      - Guard-ring check passing with either pair ring
      - The pair's n-tap well ring sits inside a p-tap ring. A check that asks
@@ -175,8 +175,9 @@ while the others were being checked.
      - The check holds each group to its own list of rings, with tap type,
        nesting and continuity.
      - Tests that delete each ring in turn, and the deleted guard ring fault
-     - Check and tests built in this change. The planted fault is not built
-       yet (``munvik:fault:*``, ``folded_cascode:faults:*``)
+     - Check, tests and the deleted guard ring fault (the pair's n-tap ring)
+       built in this change. The rings of the mirrors that are not laid out
+       yet wait for their cells (``munvik:layout:*``)
    * - 10
      - Inverse lookup clamping at the gm/ID peak
      - A gm/ID of 15 for pfet_01v8 at L = 0.15 um and 125 C lies above the
@@ -225,7 +226,7 @@ while the others were being checked.
        and the prediction check with a device of many fingers
      - Comparison built in this change. Prediction check not built yet
        (``munvik:prediction:*``). Finger tables not built yet
-       (``munvik:tables:*``)
+       (``munvik:tables:*``). See section 4 for what the comparison found
 
 3. Second review
 ================
@@ -279,3 +280,44 @@ numbered with the letter S to keep them apart from the first review's findings.
        stage current over CL, and the zero becomes gm6/(2 pi Cc).
      - Tests of both equations against a simulated Miller OTA
      - Not built yet (``munvik:equations:*``)
+
+4. Finger model in ngspice
+==========================
+
+The comparison of finding 13 runs the schematic and the extracted netlist of
+each cell at one bias, at tt and 27 C, once with the kit's ``.spiceinit`` and
+once without it. It also runs the schematic rewritten as one device of the
+total width with ``nf`` equal to the finger count. The table below gives the
+drain currents of the run ``tclsh tests/extracted.test`` on the provisional
+sizes (input pair with its tail at 1.05 V, sinks with their gates at 0.65 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Source
+     - Schematic
+     - Extracted
+     - Difference
+     - Total width, kit's ``.spiceinit``
+     - Total width, plain ngspice
+   * - input_pair ``fold_p``, ``fold_n``
+     - 96.99 uA
+     - 97.11 uA
+     - 0.13%
+     - 0.00%
+     - 9.8%
+   * - sink_mirror ``fold_p``, ``fold_n``
+     - 264.25 uA
+     - 264.60 uA
+     - 0.13%
+     - 0.00%
+     - 4.7%
+
+The finger form agrees with the extracted netlist within 0.13% in both modes.
+The kit's ``.spiceinit`` sets ``ngbehavior=hsa``, under which ngspice splits a
+device with ``nf`` into its fingers, so the total-width form then draws the
+same current. Sign-off simulates in that mode. The 55% of finding 13 holds
+only for ngspice without that setting, and the schematic keeps the finger
+form because it matches the extracted devices one for one in either mode.
+

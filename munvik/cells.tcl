@@ -158,6 +158,8 @@ proc ::munvik::cells::input_pair {sizing} {
 # ------------------------------------------------------------------------------
 # Two rows interdigitated ABAB over BABA, the reference unit in the middle of
 # the top row. Each sink needs a multiple of 4 fingers, the reference exactly 2.
+# The reference drain is a port of its own, so that the bias cell's
+# low-voltage cascode can hold it at the sinks' drain voltage.
 
 proc ::munvik::cells::sink_mirror {sizing} {
     set sink      [role $sizing sink_mirror sink]
@@ -182,11 +184,11 @@ proc ::munvik::cells::sink_mirror {sizing} {
 
     dict create \
         name    sink_mirror \
-        ports   {fold_p fold_n vbn vss} \
+        ports   {fold_p fold_n vbn reference vss} \
         devices [list \
-            [device sink_p    $sink      fold_p vbn vss vss] \
-            [device sink_n    $sink      fold_n vbn vss vss] \
-            [device reference $reference vbn    vbn vss vss]] \
+            [device sink_p    $sink      fold_p    vbn vss vss] \
+            [device sink_n    $sink      fold_n    vbn vss vss] \
+            [device reference $reference reference vbn vss vss]] \
         dummies [dict create model nfet_01v8 width [dict get $sink width] \
                      length [dict get $sink length] fingers 4 net vss] \
         rows    [list $top $bottom] \

@@ -2,9 +2,10 @@
 #  xschem.tcl   Cell schematics, symbols and netlists in xschem
 # ==============================================================================
 # Every device is drawn as one instance of the kit's single 5 um finger with
-# mult set to its finger count. A total width with nf would not do, because the
-# kit's models give a multi-finger device 55% more current than its extracted
-# fingers.
+# mult set to its finger count, so that it matches the extracted fingers one
+# for one. A total width with nf simulates like those fingers only under the
+# kit's .spiceinit (ngbehavior=hsa). Without it ngspice gives such a device
+# 55% more current.
 
 namespace eval ::munvik::xschem {
     namespace export write_cell write_schematic write_symbol netlist

@@ -11,30 +11,24 @@ package require munvik
 source [file join $root tests support spice.tcl]
 cd $root
 
-set cases  [file join $root tests cases extracted]
-set work   [file join $root build tests extracted]
-set config [file join signoff folded_cascode.toml]
-set sizing [file join $root tests cases provisional_sizing.tcl]
+set cases       [file join $root tests cases extracted]
+set work        [file join $root build tests extracted]
+set schematics  [file join $root build netlist]
+set config      [file join signoff folded_cascode.toml]
+set sizing      [file join $root tests cases provisional_sizing.tcl]
+set tolerance   0.02
 file mkdir $work
-
-# The schematic netlists are those of `munvik netlist`. The environment may
-# point the test at another folder while that step is rebuilt.
-set schematics [file join $root build netlist]
-if {[info exists env(MUNVIK_SCHEMATIC_NETLISTS)]} {
-    set schematics [file normalize $env(MUNVIK_SCHEMATIC_NETLISTS)]
-}
-
-set tolerance 0.02
 
 # Port voltages and probed sources of each cell. The pair draws about 100 uA
 # a side at 0.63 V from gate to source, near its design current. The sinks
-# draw about 260 uA each with the reference diode on the same gate voltage.
+# draw about 260 uA each, with the reference drain held at their drain voltage.
 set benches [dict create \
     input_pair   {biases {inp 0.42  inn 0.42  fold_p 0.3  fold_n 0.3
                           tail 1.05  vss 0}
                   probes {fold_p fold_n tail}} \
-    sink_mirror  {biases {fold_p 0.5  fold_n 0.5  vbn 0.65  vss 0}
-                  probes {fold_p fold_n vbn}}]
+    sink_mirror  {biases {fold_p 0.5  fold_n 0.5  vbn 0.65  reference 0.5
+                          vss 0}
+                  probes {fold_p fold_n reference}}]
 
 # ------------------------------------------------------------------------------
 #  Netlists

@@ -178,7 +178,7 @@ test layout-pair-ports {input pair ports labelled in order} -body {
 
 test layout-sink-order {sink rows read back A R B over B A} -body {
     lmap row [rows [fingers $extracted(sink_mirror)]] {
-        string map {fold_p A fold_n B vbn R} [join [letters $row drain] ""]
+        string map {fold_p A fold_n B reference R} [join [letters $row drain] ""]
     }
 } -result {DARBD DBAD}
 
@@ -205,7 +205,7 @@ test layout-sink-gates {every sink and reference gate on vbn} -body {
 
 test layout-sink-ports {sink mirror ports labelled in order} -body {
     ports $extracted(sink_mirror)
-} -result {fold_p fold_n vbn vss}
+} -result {fold_p fold_n vbn reference vss}
 
 test layout-groups-record {group record names kind, box and source} -body {
     set channel [open [file join $work input_pair.groups] r]

@@ -148,7 +148,7 @@ set nodes {
     pair_n    {fold_n inn tail tail}
     sink_p    {fold_p vbn vss vss}
     sink_n    {fold_n vbn vss vss}
-    reference {vbn vbn vss vss}
+    reference {reference vbn vss vss}
 }
 set cells_devices {
     input_pair  {pair_p pair_n}
@@ -166,7 +166,7 @@ foreach name $sizes {
 
     test xschem-1.2.$name "sink_mirror ports in order, $name" -body {
         dict get [netlist_of $name sink_mirror] subckt
-    } -result {sink_mirror {fold_p fold_n vbn vss}}
+    } -result {sink_mirror {fold_p fold_n vbn reference vss}}
 
     test xschem-1.3.$name "ports follow the description, $name" -body {
         set result {}

@@ -16,7 +16,7 @@ namespace eval ::munvik::layout {
             kind    nmos_group
             sides   {vbn top}
             left    {vbn}
-            right   {fold_p fold_n vss}
+            right   {fold_p fold_n reference vss}
             rings   {{ptap vss}}
         }
     }
