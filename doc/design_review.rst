@@ -139,9 +139,10 @@ while the others were being checked.
        build remakes only the stages after the one it touches and never the
        tables, and the step deck's window is bounded.
      - A timed CI run on two pinned cores when the benches first run on an
-       extracted layout, recorded in the README
-     - CI set-up built in this change. The timed run waits for the benches
-       (``folded_cascode:spec:*``) and its time will be recorded then
+       extracted layout, recorded in "Munvik", section 4
+     - CI set-up built in this change. A clean-clone run without benches
+       took 106 s pinned to two cores ("Munvik", section 4). The timed
+       run with benches waits for them (``folded_cascode:spec:*``)
    * - 7
      - Output swing at 1.62 V (stretch row)
      - At 1.62 V and 125 C the four stacked output devices get about 0.16 V
@@ -266,7 +267,8 @@ numbered with the letter S to keep them apart from the first review's findings.
      - Medium
      - The guard-ring check traces each ring to its required net through
        metal and contacts only.
-     - A guard-ring test that removes only the strap of a ring
+     - Guard-ring tests that remove only the strap of a ring, and the
+       ``unstrapped_rings`` fault of the sign-off configuration
      - Built in this change (guard-ring check)
    * - S3
      - Miller slew and zero equations

@@ -77,3 +77,14 @@ two folding sinks and their reference in two rows with dummies at the ends,
 inside a p-tap ring. Every device is drawn as fingers of 5 um, and the
 schematic repeats that finger (`W=5 nf=1` with `mult`) so that it simulates
 like the extracted layout.
+
+## 4. CI time
+
+The table below gives the time of `bash .ci/run` on a clean clone with an
+empty HOME, at the commit that added this section. These runs hold no bench
+yet, so they are the first point of the budget and not its measure.
+
+| cores | how | time |
+|-------|-----|------|
+| 8 | the whole machine | 54 s |
+| 2 | pinned with `taskset -c 0,1` | 106 s |
