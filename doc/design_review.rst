@@ -139,9 +139,9 @@ while the others were being checked.
        build remakes only the stages after the one it touches and never the
        tables, and the step deck's window is bounded.
      - A timed CI run on two pinned cores when the benches first run on an
-       extracted layout, recorded in "Munvik", section 4
+       extracted layout, recorded in "Munvik", section 5
      - CI set-up built in this change. A clean-clone run without benches
-       took 106 s pinned to two cores ("Munvik", section 4). The timed
+       took 106 s pinned to two cores ("Munvik", section 5). The timed
        run with benches waits for them (``folded_cascode:spec:*``)
    * - 7
      - Output swing at 1.62 V (stretch row)
@@ -232,8 +232,10 @@ while the others were being checked.
 3. Second review
 ================
 
-A second review found the three faults listed in the table below. They are
-numbered with the letter S to keep them apart from the first review's findings.
+A second review of the plan and the specification, made by reading them and
+without simulation, gave the three cases listed in the table below. Each was
+worked through the plan here, and each holds for it. They are numbered with
+the letter S to keep them apart from the first review's findings.
 
 .. list-table::
    :header-rows: 1

@@ -21,10 +21,7 @@ foreach concern {
     check/gds.tcl
     check/guard_rings.tcl
 } {
-    set path [file join [file dirname [info script]] $concern]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $concern]
 }
 
 package provide munvik 0.1

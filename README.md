@@ -57,7 +57,23 @@ figure against its row. Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list, and such a block is not signed off.
 
-## 3. State
+## 3. Cells
+
+The group cells below are laid out and signed off on their own. Their ports
+are listed in subcircuit order.
+
+| cell | port | function |
+|------|------|----------|
+| `input_pair` | `inp`, `inn` | gates of the two pfet_01v8 sides |
+| | `fold_p`, `fold_n` | drains of the `inp` and `inn` sides, to the folding nodes |
+| | `tail` | common source, n-well and n-tap ring |
+| | `vss` | p-tap ring |
+| `sink_mirror` | `fold_p`, `fold_n` | drains of the two nfet_01v8 folding sinks |
+| | `vbn` | common gate of the sinks and the reference |
+| | `reference` | drain of the reference, held at the sinks' drain voltage by the bias cell's low-voltage cascode |
+| | `vss` | sources, substrate and p-tap ring |
+
+## 4. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
@@ -78,7 +94,7 @@ inside a p-tap ring. Every device is drawn as fingers of 5 um, and the
 schematic repeats that finger (`W=5 nf=1` with `mult`) so that it simulates
 like the extracted layout.
 
-## 4. CI time
+## 5. CI time
 
 The table below gives the time of `bash .ci/run` on a clean clone with an
 empty HOME, at the commit that added this section. These runs hold no bench
