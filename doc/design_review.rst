@@ -22,7 +22,8 @@ Munvik plan" and keep its numbers.
 Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
-named beside it where one exists. No figure from a run is given here.
+named beside it where one exists. The only figures from a run are those of
+section 4, and each names its run.
 
 .. list-table::
    :header-rows: 1

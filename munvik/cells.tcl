@@ -92,8 +92,8 @@ proc ::munvik::cells::role {sizing cell role} {
 #            width each (the schematic multiplies one, the layout paints all)
 #   dummies  dict: model width length fingers net (drain, gate, source and
 #            body all on net)
-#   rows     list of rows, each a list of unit letters; a unit is two
-#            fingers of one device sharing their drain
+#   rows     list of rows, each a list of unit letters, a unit being two
+#            fingers of one device around their drain (D, two dummies)
 #   letters  dict from unit letter to device name
 
 proc ::munvik::cells::names {} {
@@ -157,7 +157,8 @@ proc ::munvik::cells::input_pair {sizing} {
 #  Sink mirror
 # ------------------------------------------------------------------------------
 # Two rows interdigitated ABAB over BABA, the reference unit in the middle of
-# the top row. Each sink needs a multiple of 4 fingers, the reference exactly 2.
+# the top row over a dummy unit, so that both sinks and the reference share
+# one centroid. Each sink needs a multiple of 4 fingers, the reference 2.
 # The reference drain is a port of its own, so that the bias cell's
 # low-voltage cascode can hold it at the sinks' drain voltage.
 
@@ -180,7 +181,7 @@ proc ::munvik::cells::sink_mirror {sizing} {
     set half  [expr {$units / 2}]
 
     set top    [linsert [lrepeat $half A B] $half R]
-    set bottom [lrepeat $half B A]
+    set bottom [linsert [lrepeat $half B A] $half D]
 
     dict create \
         name    sink_mirror \
@@ -190,7 +191,7 @@ proc ::munvik::cells::sink_mirror {sizing} {
             [device sink_n    $sink      fold_n    vbn vss vss] \
             [device reference $reference reference vbn vss vss]] \
         dummies [dict create model nfet_01v8 width [dict get $sink width] \
-                     length [dict get $sink length] fingers 4 net vss] \
+                     length [dict get $sink length] fingers 6 net vss] \
         rows    [list $top $bottom] \
         letters {A sink_p B sink_n R reference}
 }

@@ -7,6 +7,24 @@ namespace eval ::munvik {
 }
 
 # ------------------------------------------------------------------------------
+#  Output files
+# ------------------------------------------------------------------------------
+# Every view is written under a temporary name and renamed, so that a failed
+# run leaves no partial file under the final name.
+
+proc ::munvik::write_file {path text} {
+    set partial $path.[pid].part
+    set channel [open $partial w]
+    try {
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+    file rename -force $partial $path
+}
+
+# ------------------------------------------------------------------------------
 #  Concerns
 # ------------------------------------------------------------------------------
 

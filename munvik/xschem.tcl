@@ -2,10 +2,10 @@
 #  xschem.tcl   Cell schematics, symbols and netlists in xschem
 # ==============================================================================
 # Every device is drawn as one instance of the kit's single 5 um finger with
-# mult set to its finger count, so that it matches the extracted fingers one
-# for one. A total width with nf simulates like those fingers only under the
-# kit's .spiceinit (ngbehavior=hsa). Without it ngspice gives such a device
-# 55% more current.
+# mult set to its finger count, which is how LVS counts the extracted fingers.
+# A total width with nf simulates like those fingers only under the kit's
+# .spiceinit (ngbehavior=hsa). Without it ngspice gives such a device more
+# current, 55% more for nfet_01v8 at L = 0.15 um and VGS = 0.6 V.
 
 namespace eval ::munvik::xschem {
     namespace export write_cell write_schematic write_symbol netlist
@@ -153,20 +153,6 @@ proc ::munvik::xschem::header {file} {
         "G {}"] \n]
 }
 
-# Write under a temporary name and rename, so that a failed run leaves no
-# partial file under the final name.
-proc ::munvik::xschem::write_text {path text} {
-    set partial $path.[pid].part
-    set channel [open $partial w]
-    try {
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-    file rename -force $partial $path
-}
-
 # ------------------------------------------------------------------------------
 #  Port directions
 # ------------------------------------------------------------------------------
@@ -272,7 +258,7 @@ proc ::munvik::xschem::write_schematic {description path} {
         lappend lines {*}[instance $x $y $dummies dummy [list $net $net $net $net]]
     }
 
-    write_text $path [join $lines \n]\n
+    ::munvik::write_file $path [join $lines \n]\n
 }
 
 # ------------------------------------------------------------------------------
@@ -350,7 +336,7 @@ proc ::munvik::xschem::write_symbol {description path} {
     lappend lines "T {@symname} $x0 [number [expr {$top - 25}]] 0 0 0.3 0.3 {}"
     lappend lines "T {@name} $x1 [number [expr {$top - 20}]] 0 1 0.2 0.2 {}"
 
-    write_text $path [join $lines \n]\n
+    ::munvik::write_file $path [join $lines \n]\n
 }
 
 # ------------------------------------------------------------------------------

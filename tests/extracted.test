@@ -250,16 +250,16 @@ test extracted-read-moved {a finger on the wrong gate is found on both nets} -bo
 test extracted-read-three-terminals {a device line with three terminals fails} -body {
     ::spice::parse [case_path three_terminals.spice]
 } -returnCodes error -match glob \
-  -result {*line 8 is not parsed as a kit transistor with four terminals: X5 *}
+  -result {*line 11 is not parsed as a kit transistor with four terminals: X5 *}
 
 test extracted-read-nokit {a device of an unknown model fails} -body {
     ::spice::parse [case_path nokit_model.spice]
 } -returnCodes error -match glob \
-  -result {*line 8 is not parsed as a kit transistor*nokit__pfet_01v8*}
+  -result {*line 11 is not parsed as a kit transistor*nokit__pfet_01v8*}
 
 test extracted-read-bare-mosfet {a MOSFET card fails} -body {
     ::spice::parse [case_path bare_mosfet.spice]
-} -returnCodes error -match glob -result {*line 8 is not parsed: M5 *}
+} -returnCodes error -match glob -result {*line 11 is not parsed: M5 *}
 
 test extracted-read-no-ends {a netlist cut off before .ends fails} -body {
     ::spice::parse [case_path no_ends.spice]
@@ -271,11 +271,11 @@ test extracted-read-missing {a missing netlist fails} -body {
 
 test extracted-read-mult {mult apart from m fails} -body {
     table_of mult_apart
-} -returnCodes error -result {device XMpair_p on line 3 has mult=4 but m=1}
+} -returnCodes error -result {device XMpair_p on line 6 has mult=4 but m=1}
 
 test extracted-read-expression {a width given as an expression fails} -body {
     table_of width_expression
-} -returnCodes error -match glob -result {device XMpair_p on line 3 w '*' is not a number}
+} -returnCodes error -match glob -result {device XMpair_p on line 6 w '*' is not a number}
 
 test extracted-read-multi-finger {the multi-finger form keeps the total width} -body {
     set path [file join $::work multi_finger.spice]

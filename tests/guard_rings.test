@@ -130,6 +130,7 @@ test enclosure-1.4 {an obstacle over the whole target does not count} -body {
 test rings-1.1 {complete pair rings pass} -body {
     check pair_complete input_pair [pair] input_pair
 } -result 0 -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     PASS}
     {input_pair   p_ring  p-tap tied to vss      PASS}
     {guard_rings: PASS} {}} \n]
@@ -137,18 +138,25 @@ test rings-1.1 {complete pair rings pass} -body {
 test rings-1.2 {complete sink ring passes} -body {
     check sink_complete sink_mirror [sink] sink_mirror
 } -result 0 -output [join {
+    {sink_mirror  devices diffusion in boxes     PASS}
     {sink_mirror  p_ring  p-tap tied to vss      PASS}
     {guard_rings: PASS} {}} \n]
 
 test rings-1.3 {complete load ring passes} -body {
     check load_complete load_mirror [load] load_mirror
 } -result 0 -output [join {
+    {load_mirror  devices diffusion in boxes     PASS}
     {load_mirror  n_ring  n-tap tied to vdd      PASS}
     {guard_rings: PASS} {}} \n]
 
 test rings-1.4 {a ring drawn as one keyhole polygon passes} -body {
     check pair_polygon input_pair [pair p_ring {form polygon}] input_pair
 } -result 0 -match glob -output {*p_ring*PASS*guard_rings: PASS*}
+
+test rings-1.5 {a box that leaves out devices fails} -body {
+    check pair_short_box input_pair [pair] short_box
+} -result 1 -match glob \
+  -output {*devices*FAIL*1 diffusion shape outside every group box, the first at (0.500, 0.500) um*}
 
 # ------------------------------------------------------------------------------
 #  Deleted rings
@@ -157,6 +165,7 @@ test rings-1.4 {a ring drawn as one keyhole polygon passes} -body {
 test rings-2.1 {the pair without its n-tap ring fails} -body {
     check pair_no_n input_pair [pair omit n_ring] input_pair
 } -result 1 -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     FAIL}
     {    no n-tap loop around the group box}
     {input_pair   p_ring  p-tap tied to vss      PASS}
@@ -165,6 +174,7 @@ test rings-2.1 {the pair without its n-tap ring fails} -body {
 test rings-2.2 {the pair without its p-tap ring fails} -body {
     check pair_no_p input_pair [pair omit p_ring] input_pair
 } -result 1 -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     PASS}
     {input_pair   p_ring  p-tap tied to vss      FAIL}
     {    no p-tap loop around n_ring}
@@ -219,6 +229,7 @@ test rings-3.5 {a gap in the load ring fails} -body {
 test rings-4.1 {an n-tap ring drawn under psdm fails} -body {
     check pair_wrong_n input_pair [pair n_ring {tap p}] input_pair
 } -result 1 -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     FAIL}
     {    no n-tap loop around the group box, a closed p-tap loop in nwell is there instead}
     {input_pair   p_ring  p-tap tied to vss      PASS}
@@ -301,6 +312,7 @@ test rings-5.3 {an open met1 loop fails} -body {
 test rings-6.1 {the pair's p-tap ring without its vss strap fails} -body {
     check pair_no_vss input_pair [pair vss_strap 0] input_pair
 } -result 1 -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     PASS}
     {input_pair   p_ring  p-tap tied to vss      FAIL}
     {    the metal of p_ring does not reach a label vss through metal and contacts}
@@ -584,9 +596,11 @@ test real-1.1 {the small layouts built by munvik pass} -body {
             [file join $::real $cell.groups]
     }
 } -result {0 0} -match glob -output [join {
+    {input_pair   devices diffusion in boxes     PASS}
     {input_pair   n_ring  n-tap tied to tail     PASS}
     {input_pair   p_ring  p-tap tied to vss      PASS}
     {guard_rings: PASS}
+    {sink_mirror  devices diffusion in boxes     PASS}
     {sink_mirror  p_ring  p-tap tied to vss      PASS}
     {guard_rings: PASS} {}} \n]
 
@@ -609,5 +623,20 @@ test real-1.4 {a built sink without its vss label fails} -body {
         [file join $::real sink_mirror.groups]
 } -result 1 -match glob \
   -output {*p_ring*FAIL*does not reach a label vss through metal and contacts*}
+
+test real-1.5 {a built pair whose record box is a quarter wide fails} -body {
+    build_real
+    set channel [open [file join $::real input_pair.groups] r]
+    set record [read $channel]
+    close $channel
+    lassign [dict get $record groups input_pair box] x1 y1 x2 y2
+    dict set record groups input_pair box \
+        [list $x1 $y1 [expr {$x1 + ($x2 - $x1) / 4.0}] $y2]
+    set path [file join $::scratch real_quarter_box.groups]
+    set channel [open $path w]
+    puts $channel $record
+    close $channel
+    ::munvik::check::guard_rings::main [file join $::real input_pair.gds] $path
+} -result 1 -match glob -output {*devices*FAIL*outside every group box*}
 
 cleanupTests

@@ -176,11 +176,11 @@ test layout-pair-ports {input pair ports labelled in order} -body {
     ports $extracted(input_pair)
 } -result {inp inn fold_p fold_n tail vss}
 
-test layout-sink-order {sink rows read back A R B over B A} -body {
+test layout-sink-order {sink rows read back A R B over B, dummy unit, A} -body {
     lmap row [rows [fingers $extracted(sink_mirror)]] {
         string map {fold_p A fold_n B reference R} [join [letters $row drain] ""]
     }
-} -result {DARBD DBAD}
+} -result {DARBD DBDDAD}
 
 test layout-sink-dummies {one dummy finger at each row end, all on vss} -body {
     set result {}
@@ -191,6 +191,11 @@ test layout-sink-dummies {one dummy finger at each row end, all on vss} -body {
     }
     lsort -unique $result
 } -result {{vss vss vss vss}}
+
+test layout-sink-dummy-unit {the dummy unit under the reference is tied off} -body {
+    set row [lindex [rows [fingers $extracted(sink_mirror)]] 1]
+    lmap finger [lrange $row 3 4] {lrange $finger 2 end}
+} -result {{vss vss vss vss} {vss vss vss vss}}
 
 test layout-sink-gates {every sink and reference gate on vbn} -body {
     set gates {}
@@ -215,6 +220,73 @@ test layout-groups-record {group record names kind, box and source} -body {
     list [dict get $record cell] [dict get $group kind] \
         [dict get $group source] [llength [dict get $group box]]
 } -result {input_pair pmos_pair tail 4}
+
+# ------------------------------------------------------------------------------
+#  Provisional sizes
+# ------------------------------------------------------------------------------
+
+set provisional [::munvik::cells::load_sizing \
+                     [file join $root tests cases provisional_sizing.tcl]]
+set full [file join $work full]
+file mkdir $full
+foreach cell {input_pair sink_mirror} {
+    ::munvik::layout::build [::munvik::cells::describe $provisional $cell] $full
+    set extracted_full($cell) [extract $cell $full]
+}
+
+# Mean finger place of each net, in database units
+proc centroids {text key} {
+    set sums [dict create]
+    foreach finger [fingers $text] {
+        lassign $finger y x gate first second body
+        if {$gate eq $first && $first eq $second} {
+            continue
+        }
+        set net [expr {$key eq "gate" ? $gate : [drain $first $second $body]}]
+        dict update sums $net entry {
+            lassign [expr {[info exists entry] ? $entry : {0 0 0}}] count sx sy
+            set entry [list [incr count] [expr {$sx + $x}] [expr {$sy + $y}]]
+        }
+    }
+    dict map {net entry} $sums {
+        lassign $entry count sx sy
+        list [expr {double($sx) / $count}] [expr {double($sy) / $count}]
+    }
+}
+
+test layout-pair-full-order {the provisional pair reads back ten ABBA groups} -body {
+    lmap row [rows [fingers $extracted_full(input_pair)]] {
+        string map {inp A inn B} [join [letters $row gate] ""]
+    }
+} -result [list D[string repeat ABBA 10]D D[string repeat BAAB 10]D]
+
+test layout-sink-full-order {the provisional sink reads back its rows} -body {
+    lmap row [rows [fingers $extracted_full(sink_mirror)]] {
+        string map {fold_p A fold_n B reference R} [join [letters $row drain] ""]
+    }
+} -result [list D[string repeat AB 7]AR[string repeat BA 7]BD \
+               D[string repeat BA 7]BDD[string repeat AB 7]AD]
+
+test layout-pair-centroid {both pair sides share one centroid at each size} -body {
+    lmap text [list $extracted(input_pair) $extracted_full(input_pair)] {
+        set centre [centroids $text gate]
+        expr {[dict get $centre inp] eq [dict get $centre inn]}
+    }
+} -result {1 1}
+
+test layout-sink-centroid {sinks share one centroid and the reference its x} -body {
+    lmap text [list $extracted(sink_mirror) $extracted_full(sink_mirror)] {
+        set centre [centroids $text drain]
+        list [expr {[dict get $centre fold_p] eq [dict get $centre fold_n]}] \
+            [expr {[lindex [dict get $centre fold_p] 0]
+                   == [lindex [dict get $centre reference] 0]}]
+    }
+} -result {{1 1} {1 1}}
+
+test layout-finger-totals {provisional finger counts read back} -body {
+    list [llength [fingers $extracted_full(input_pair)]] \
+        [llength [fingers $extracted_full(sink_mirror)]]
+} -result {164 128}
 
 # ------------------------------------------------------------------------------
 #  Refused inputs

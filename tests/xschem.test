@@ -228,7 +228,7 @@ foreach name $sizes {
 
     test xschem-3.2.$name "sink_mirror dummies all on vss, $name" -body {
         summary $name sink_mirror XMdummy
-    } -result {sky130_fd_pr__nfet_01v8 5.0 1.0 1.0 4.0 4.0 {vss vss vss vss}}
+    } -result {sky130_fd_pr__nfet_01v8 5.0 1.0 1.0 6.0 6.0 {vss vss vss vss}}
 }
 
 # ------------------------------------------------------------------------------
@@ -248,17 +248,17 @@ test xschem-4.1 "provisional input_pair, 80 + 80 + 4 dummies" -body {
     total_fingers provisional_sizing input_pair
 } -result {3 164}
 
-test xschem-4.2 "provisional sink_mirror, 60 + 60 + 2 + 4 dummies" -body {
+test xschem-4.2 "provisional sink_mirror, 60 + 60 + 2 + 6 dummies" -body {
     total_fingers provisional_sizing sink_mirror
-} -result {4 126}
+} -result {4 128}
 
 test xschem-4.3 "small input_pair, 8 + 8 + 4 dummies" -body {
     total_fingers small_sizing input_pair
 } -result {3 20}
 
-test xschem-4.4 "small sink_mirror, 4 + 4 + 2 + 4 dummies" -body {
+test xschem-4.4 "small sink_mirror, 4 + 4 + 2 + 6 dummies" -body {
     total_fingers small_sizing sink_mirror
-} -result {4 14}
+} -result {4 16}
 
 # ------------------------------------------------------------------------------
 #  Missing roles

@@ -73,7 +73,7 @@ proc ::munvik::check::guard_rings::main {gds groups} {
         set library [::munvik::check::gds::read $gds]
         set cell    [dict get $record cell]
         set layout  [load_cell $library $cell $record]
-        set problems 0
+        set problems [check_devices $layout $record]
         dict for {group entry} [dict get $record groups] {
             incr problems [check_group $layout $group $entry]
         }
@@ -721,6 +721,49 @@ proc ::munvik::check::guard_rings::check_group {layout group entry} {
         incr problems [llength $faults]
     }
     return $problems
+}
+
+# ------------------------------------------------------------------------------
+#  Devices
+# ------------------------------------------------------------------------------
+# The rings are judged against the record's boxes, so a box that leaves out
+# some diffusion would let devices sit outside every ring unseen.
+
+proc ::munvik::check::guard_rings::check_devices {layout record} {
+    set scale [dict get $layout scale]
+    set boxes {}
+    dict for {group entry} [dict get $record groups] {
+        lappend boxes [lmap value [dict get $entry box] {
+            expr {round($value / $scale)}
+        }]
+    }
+
+    set outside {}
+    foreach shape [dict get $layout shapes diff] {
+        set held 0
+        foreach box $boxes {
+            if {[contains $box $shape]} {
+                set held 1
+                break
+            }
+        }
+        if {!$held} {
+            lappend outside $shape
+        }
+    }
+
+    set verdict [expr {[llength $outside] ? "FAIL" : "PASS"}]
+    puts [format "%-12s %-7s %-22s %s" [dict get $layout cell] devices \
+              "diffusion in boxes" $verdict]
+    if {[llength $outside]} {
+        lassign [lindex $outside 0] x1 y1
+        puts [format "    %d diffusion %s outside every group box, the first\
+                      at (%.3f, %.3f) um" [llength $outside] \
+                  [plural [llength $outside] shape] \
+                  [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+        return 1
+    }
+    return 0
 }
 
 # ------------------------------------------------------------------------------

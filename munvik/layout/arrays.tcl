@@ -3,7 +3,8 @@
 # ==============================================================================
 # A unit is two fingers of one device around a shared drain strip, with a
 # source strip on each side, so neighbouring units share their source. Each
-# row ends in one dummy finger at each side.
+# row ends in one dummy finger at each side, and the letter D is a unit of
+# two dummy fingers.
 
 namespace eval ::munvik::layout {}
 
@@ -38,9 +39,10 @@ proc ::munvik::layout::expand_rows {description} {
     set source  [common_source $description]
     set dummy   [dict get $dummies net]
 
-    if {[dict get $dummies fingers] != 2 * [llength $rows]} {
+    set units [llength [lsearch -all [concat {*}$rows] D]]
+    if {[dict get $dummies fingers] != 2 * [llength $rows] + 2 * $units} {
         error "[dict get $description name] needs one dummy finger at each\
-               end of each row"
+               end of each row and two for each dummy unit"
     }
 
     set expanded {}
@@ -49,6 +51,12 @@ proc ::munvik::layout::expand_rows {description} {
         set gates   [list $dummy]
         set strips  [list $dummy $source]
         foreach letter $pattern {
+            if {$letter eq "D"} {
+                lappend fingers dummy dummy
+                lappend gates $dummy $dummy
+                lappend strips $dummy $source
+                continue
+            }
             if {![dict exists $letters $letter]} {
                 error "[dict get $description name] pattern letter $letter\
                        names no device"

@@ -141,15 +141,15 @@ proc ::munvik::layout::finger_row {model width length fingers y} {
 # Li, mcon and metal1 over one source or drain contact.
 proc ::munvik::layout::strip_metal {centre bottom top} {
     set half   [expr {[rule contact] / 2}]
-    set liend  [rule li_contact_end]
-    set m1half [expr {[rule m1_width] / 2}]
-    set m1end  [rule m1_mcon_end]
+    set li_end  [rule li_contact_end]
+    set metal_half [expr {[rule m1_width] / 2}]
+    set metal_end  [rule m1_mcon_end]
 
-    paint li [expr {$centre - $half}] [expr {$bottom - $liend}] \
-        [expr {$centre + $half}] [expr {$top + $liend}]
+    paint li [expr {$centre - $half}] [expr {$bottom - $li_end}] \
+        [expr {$centre + $half}] [expr {$top + $li_end}]
     paint mcon [expr {$centre - $half}] $bottom [expr {$centre + $half}] $top
-    paint metal1 [expr {$centre - $m1half}] [expr {$bottom - $m1end}] \
-        [expr {$centre + $m1half}] [expr {$top + $m1end}]
+    paint metal1 [expr {$centre - $metal_half}] [expr {$bottom - $metal_end}] \
+        [expr {$centre + $metal_half}] [expr {$top + $metal_end}]
 }
 
 # ------------------------------------------------------------------------------
@@ -161,24 +161,24 @@ proc ::munvik::layout::strip_metal {centre bottom top} {
 proc ::munvik::layout::gate_pad {centre row side} {
     set half   [expr {[rule contact] / 2}]
     set neck   [expr {[dict get $row gate] / 2}]
-    set padw   [expr {[rule pad_width] / 2}]
-    set padh   [rule pad_height]
+    set pad_half   [expr {[rule pad_width] / 2}]
+    set pad_height   [rule pad_height]
     set offset [rule pad_to_diff]
     set diff_top    [expr {[dict get $row y] + [dict get $row height]}]
     set diff_bottom [dict get $row y]
 
     if {$side eq "top"} {
         set y1 [expr {$diff_top + $offset}]
-        set y2 [expr {$y1 + $padh}]
+        set y2 [expr {$y1 + $pad_height}]
         paint poly [expr {$centre - $neck}] $diff_top \
             [expr {$centre + $neck}] $y1
     } else {
         set y2 [expr {$diff_bottom - $offset}]
-        set y1 [expr {$y2 - $padh}]
+        set y1 [expr {$y2 - $pad_height}]
         paint poly [expr {$centre - $neck}] $y2 \
             [expr {$centre + $neck}] $diff_bottom
     }
-    paint poly [expr {$centre - $padw}] $y1 [expr {$centre + $padw}] $y2
+    paint poly [expr {$centre - $pad_half}] $y1 [expr {$centre + $pad_half}] $y2
     set middle [expr {($y1 + $y2) / 2}]
     paint pc [expr {$centre - $half}] [expr {$middle - $half}] \
         [expr {$centre + $half}] [expr {$middle + $half}]

@@ -10,7 +10,6 @@ namespace eval ::munvik::layout {
             left    {inp inn}
             right   {fold_p fold_n tail}
             rings   {{ntap tail} {ptap vss}}
-            well    tail
         }
         sink_mirror {
             kind    nmos_group
@@ -71,9 +70,15 @@ proc ::munvik::layout::draw {description} {
     # Routing
     set spines [plan_spines [dict get $plan left] [dict get $plan right] \
                     0 $longest]
+    # Gate sides swap from row to row, so each gate net meets both
+    # neighbours alike
+    set sides [dict get $plan sides]
     foreach row $rows row_placed $placed {
-        gate_rails $row $row_placed [dict get $plan sides] $spines
+        gate_rails $row $row_placed $sides $spines
         strip_rails $row $row_placed $spines
+        set sides [dict map {net side} $sides {
+            expr {$side eq "top" ? "bottom" : "top"}
+        }]
     }
 
     # Rings, inner first
@@ -104,7 +109,7 @@ proc ::munvik::layout::draw {description} {
 
     # The well of a p-device group reaches past its n-tap ring, or halfway
     # to the inner ring where there is none
-    if {[dict exists $plan well]} {
+    if {$model eq "pfet_01v8"} {
         set well [grow $inner [expr {-[rule ring_clearance] / 2}]]
         foreach drawn $rings {
             if {[lindex $drawn 0] eq "ntap"} {
@@ -189,19 +194,12 @@ proc ::munvik::layout::groups_text {record} {
     return "cell $cell units 0.001 groups {$cell {$group}}\n"
 }
 
-proc ::munvik::layout::write_file {path text} {
-    set channel [open $path.partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.partial $path
-}
-
 proc ::munvik::layout::build {description outdir} {
     global env
     set cell [dict get $description name]
     file mkdir $outdir
     set record [draw $description]
-    write_file [file join $outdir $cell.tcl] [script_text $cell]
+    ::munvik::write_file [file join $outdir $cell.tcl] [script_text $cell]
 
     foreach stale [list $cell.mag $cell.gds] {
         file delete -force [file join $outdir $stale]
@@ -219,7 +217,7 @@ proc ::munvik::layout::build {description outdir} {
     set here [pwd]
     cd $outdir
     try {
-        set status [catch {
+        set failed [catch {
             exec magic -dnull -noconsole -rcfile $rcfile $cell.tcl \
                 < /dev/null 2>@1
         } output]
@@ -227,8 +225,8 @@ proc ::munvik::layout::build {description outdir} {
         cd $here
     }
     set log [file join $outdir $cell.magic.log]
-    write_file $log $output
-    if {![string match "*munvik: layout $cell written*" $output]} {
+    ::munvik::write_file $log $output
+    if {$failed || ![string match "*munvik: layout $cell written*" $output]} {
         error "magic did not finish $cell; see $log"
     }
     foreach view [list $cell.mag $cell.gds] {
@@ -236,6 +234,6 @@ proc ::munvik::layout::build {description outdir} {
             error "magic wrote no $view; see $log"
         }
     }
-    write_file [file join $outdir $cell.groups] [groups_text $record]
+    ::munvik::write_file [file join $outdir $cell.groups] [groups_text $record]
     return $record
 }

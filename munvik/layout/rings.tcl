@@ -14,25 +14,26 @@ proc ::munvik::layout::tap_ring {type x1 y1 x2 y2} {
         default { error "no tap ring of type $type" }
     }
     set width [rule tap_width]
-    set X1 [expr {$x1 - $width}]
-    set Y1 [expr {$y1 - $width}]
-    set X2 [expr {$x2 + $width}]
-    set Y2 [expr {$y2 + $width}]
+    set outer_x1 [expr {$x1 - $width}]
+    set outer_y1 [expr {$y1 - $width}]
+    set outer_x2 [expr {$x2 + $width}]
+    set outer_y2 [expr {$y2 + $width}]
 
     foreach layer [list $tap li metal1] {
-        ring_sides $layer $X1 $Y1 $X2 $Y2 $width
+        ring_sides $layer $outer_x1 $outer_y1 $outer_x2 $outer_y2 $width
     }
 
     set half   [expr {[rule contact] / 2}]
     set middle [expr {$width / 2}]
-    set cx1 [expr {$X1 + $middle - $half}]
-    set cy1 [expr {$Y1 + $middle - $half}]
-    set cx2 [expr {$X2 - $middle + $half}]
-    set cy2 [expr {$Y2 - $middle + $half}]
+    set contact_x1 [expr {$outer_x1 + $middle - $half}]
+    set contact_y1 [expr {$outer_y1 + $middle - $half}]
+    set contact_x2 [expr {$outer_x2 - $middle + $half}]
+    set contact_y2 [expr {$outer_y2 - $middle + $half}]
     foreach layer [list $contact mcon] {
-        ring_sides $layer $cx1 $cy1 $cx2 $cy2 [rule contact]
+        ring_sides $layer $contact_x1 $contact_y1 $contact_x2 $contact_y2 \
+            [rule contact]
     }
-    return [list $X1 $Y1 $X2 $Y2]
+    return [list $outer_x1 $outer_y1 $outer_x2 $outer_y2]
 }
 
 proc ::munvik::layout::ring_sides {layer x1 y1 x2 y2 width} {

@@ -10,9 +10,10 @@ namespace eval ::munvik::layout {}
 # ------------------------------------------------------------------------------
 #  Gate rails
 # ------------------------------------------------------------------------------
-# Pads of one net on one side of a row are joined by an li rail, with a strip
-# of mcon and a metal1 rail above it. The metal1 rail runs on to the spine.
-# Dummy gates are tied to their outer strip by an li link instead.
+# Each run of pads of one net on one side of a row, with no other pad between
+# them, is joined by an li rail under a strip of mcon. One metal1 rail over
+# all runs of the net runs on to its spine. Dummy gates are tied to a strip of
+# the dummy net by an li link instead.
 
 proc ::munvik::layout::gate_rails {row placed sides spines} {
     set gates   [dict get $placed gates]
@@ -21,13 +22,13 @@ proc ::munvik::layout::gate_rails {row placed sides spines} {
     set fingers [dict get $row fingers]
     set last    [expr {[llength $gates] - 1}]
 
-    set pads [dict create]
+    set pads {}
     for {set k 0} {$k <= $last} {incr k} {
         set centre [lindex $gates $k]
         if {[lindex $fingers $k] eq "dummy"} {
             set box [gate_pad $centre $placed top]
-            set outer [lindex $strips [expr {$k == 0 ? 0 : $k + 1}]]
-            dummy_link $box $outer $placed
+            dummy_link $box [lindex $strips [dummy_strip $fingers $k]] $placed
+            lappend pads [list top dummy $box]
             continue
         }
         set net [lindex $nets $k]
@@ -35,47 +36,89 @@ proc ::munvik::layout::gate_rails {row placed sides spines} {
             error "gate net $net has no channel side"
         }
         set side [dict get $sides $net]
-        dict lappend pads [list $net $side] [gate_pad $centre $placed $side]
+        lappend pads [list $side $net [gate_pad $centre $placed $side]]
     }
 
-    dict for {key boxes} $pads {
+    # Runs in finger order
+    set runs [dict create]
+    foreach side {top bottom} {
+        set previous ""
+        foreach pad [lsearch -all -inline -index 0 $pads $side] {
+            lassign $pad - net box
+            if {$net ne "dummy"} {
+                if {$net eq $previous} {
+                    set list [dict get $runs [list $net $side]]
+                    lset list end [concat [lindex $list end] [list $box]]
+                    dict set runs [list $net $side] $list
+                } else {
+                    dict lappend runs [list $net $side] [list $box]
+                }
+            }
+            set previous $net
+        }
+    }
+
+    dict for {key list} $runs {
         lassign $key net side
-        gate_rail $net $side $boxes $spines
+        gate_rail $net $side $list $spines
     }
 }
 
-proc ::munvik::layout::gate_rail {net side boxes spines} {
-    set x1 [lindex [lindex $boxes 0] 0]
-    set x2 [lindex [lindex $boxes end] 2]
-    lassign [lindex $boxes 0] - y1 - y2
-    set contact [rule contact]
+# The strip a dummy finger is tied to: the outer strip at a row end, else
+# the drain strip of its dummy unit, which lies right of an odd finger.
+proc ::munvik::layout::dummy_strip {fingers k} {
+    set last [expr {[llength $fingers] - 1}]
+    if {$k == 0} {
+        return 0
+    }
+    if {$k == $last} {
+        return [expr {$k + 1}]
+    }
+    return [expr {$k % 2 ? $k + 1 : $k}]
+}
 
+proc ::munvik::layout::gate_rail {net side runs spines} {
+    set contact [rule contact]
+    set first [lindex $runs 0 0]
+    lassign $first - y1 - y2
     if {$side eq "top"} {
-        set li_y1 $y1
-        set li_y2 [expr {$y2 + $contact + [nm 0.14]}]
+        set li_y1   $y1
+        set li_y2   [expr {$y2 + $contact + [nm 0.14]}]
         set mcon_y1 [expr {$y2 + [nm 0.06]}]
     } else {
-        set li_y1 [expr {$y1 - $contact - [nm 0.14]}]
-        set li_y2 $y2
+        set li_y1   [expr {$y1 - $contact - [nm 0.14]}]
+        set li_y2   $y2
         set mcon_y1 [expr {$li_y1 + [nm 0.08]}]
     }
     set mcon_y2 [expr {$mcon_y1 + $contact}]
-    paint li $x1 $li_y1 $x2 $li_y2
-    paint mcon $x1 $mcon_y1 $x2 $mcon_y2
 
-    set m1_height [rule gate_rail_height]
-    if {$side eq "top"} {
-        set m1_y1 [expr {$mcon_y1 - [nm 0.06]}]
-        set m1_y2 [expr {$m1_y1 + $m1_height}]
-    } else {
-        set m1_y2 [expr {$mcon_y2 + [nm 0.06]}]
-        set m1_y1 [expr {$m1_y2 - $m1_height}]
+    set x1 {}
+    set x2 {}
+    foreach run $runs {
+        set run_x1 [lindex $run 0 0]
+        set run_x2 [lindex $run end 2]
+        paint li $run_x1 $li_y1 $run_x2 $li_y2
+        paint mcon $run_x1 $mcon_y1 $run_x2 $mcon_y2
+        if {$x1 eq "" || $run_x1 < $x1} {
+            set x1 $run_x1
+        }
+        if {$x2 eq "" || $run_x2 > $x2} {
+            set x2 $run_x2
+        }
     }
-    set m1_x1 [expr {$x1 - [nm 0.06]}]
-    set m1_x2 [expr {$x2 + [nm 0.06]}]
-    set reach [spine_reach $spines $net $m1_x1 $m1_x2]
-    paint metal1 [lindex $reach 0] $m1_y1 [lindex $reach 1] $m1_y2
-    via_stack metal1 [spine_centre $spines $net] $m1_y1 $m1_y2
+
+    set height [rule gate_rail_height]
+    if {$side eq "top"} {
+        set metal_y1 [expr {$mcon_y1 - [nm 0.06]}]
+        set metal_y2 [expr {$metal_y1 + $height}]
+    } else {
+        set metal_y2 [expr {$mcon_y2 + [nm 0.06]}]
+        set metal_y1 [expr {$metal_y2 - $height}]
+    }
+    set reach [spine_reach $spines $net [expr {$x1 - [nm 0.06]}] \
+                   [expr {$x2 + [nm 0.06]}]]
+    paint metal1 [lindex $reach 0] $metal_y1 [lindex $reach 1] $metal_y2
+    via_stack metal1 [spine_centre $spines $net] $metal_y1 $metal_y2
 }
 
 proc ::munvik::layout::dummy_link {box strip placed} {
@@ -140,8 +183,8 @@ proc ::munvik::layout::strip_rails {row placed spines} {
 # ------------------------------------------------------------------------------
 #  Spines and via stacks
 # ------------------------------------------------------------------------------
-# Spines are placed by plan_spines as a dict net -> {x1 x2}; their y extent
-# is painted last, once the rings are known.
+# Spines are a dict from net to x span. Their height is painted last, once
+# the rings are known.
 
 proc ::munvik::layout::plan_spines {left right array_x1 array_x2} {
     set width [rule spine_width]

@@ -1,4 +1,7 @@
 * Pair in the kit symbol's form, four fingers a side and two dummies
+* ==============================================================================
+*  kit_form.spice   Kit-form pair, four fingers a side
+* ==============================================================================
 .subckt pair inp inn fold_p fold_n tail vss
 *.PININFO inp:I inn:I fold_p:O fold_n:O tail:B vss:B
 XMpair_p fold_p inp tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -1,4 +1,7 @@
 * Pair in Magic's extracted form, a finger of an unknown model
+* ==============================================================================
+*  nokit_model.spice   Extracted pair with an unknown model
+* ==============================================================================
 .subckt pair inp inn fold_p fold_n tail vss
 X0 fold_p inp tail tail sky130_fd_pr__pfet_01v8 ad=1.25 pd=5.5 as=1.25 ps=5.5 w=5 l=0.15
 X1 tail inp fold_p tail sky130_fd_pr__pfet_01v8 ad=1.25 pd=5.5 as=1.25 ps=5.5 w=5 l=0.15

@@ -1,4 +1,7 @@
 * Deck that runs and prints no current
+* ==============================================================================
+*  silent.cir   Deck that prints no current
+* ==============================================================================
 Vin in 0 1
 R1 in 0 1k
 .control

@@ -23,7 +23,7 @@ clone.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | writes the schematics, netlists and layouts of every cell into `build/` |
-| `make test` | runs the own test suite (`tests/all.tcl`), then `signoff run signoff/folded_cascode.toml` whole |
+| `make test` | runs the own test suite (`tests/all.tcl`), the guard-ring check on every built cell (`make check`), then `signoff run signoff/folded_cascode.toml` whole |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands
 with an empty HOME and prints the open items of `signoff/pending`.
@@ -83,14 +83,15 @@ open and stands as a row of `signoff/pending`.
 | cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC and LVS clean in sign-off |
 | sizes | the first-guess core of a provisional size file, `tests/cases/provisional_sizing.tcl` |
 | guard-ring check | `munvik check guard_rings`, with its tests |
-| planted faults | layout spacing cut, deleted guard ring around the pair |
+| planted faults | layout spacing cut, deleted guard ring around the pair, and the project's own fault of guard rings left unstrapped |
 | tables, equations, sizing, benches, whole OTA, hand-over views | not built yet |
 
 The input pair is drawn as a common centroid in two rows (ABBA over BAAB) with
 a dummy finger at each row end, on its own n-well tied to the common source
 through an n-tap ring, inside a p-tap ring. The sink mirror interdigitates the
-two folding sinks and their reference in two rows with dummies at the ends,
-inside a p-tap ring. Every device is drawn as fingers of 5 um, and the
+two folding sinks in two rows, with the reference in the middle of the top row
+over a dummy unit, so that sinks and reference share one centroid. Each row
+ends in dummies, and a p-tap ring holds the group. Every device is drawn as fingers of 5 um, and the
 schematic repeats that finger (`W=5 nf=1` with `mult`) so that it simulates
 like the extracted layout.
 
