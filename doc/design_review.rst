@@ -142,7 +142,7 @@ while the others were being checked.
      - A timed CI run on two pinned cores when the benches first run on an
        extracted layout, recorded in "Munvik", section 5
      - CI set-up built in this change. A clean-clone run without benches
-       took 106 s pinned to two cores ("Munvik", section 5). The timed
+       took 100 s pinned to two cores ("Munvik", section 5). The timed
        run with benches waits for them (``folded_cascode:spec:*``)
    * - 7
      - Output swing at 1.62 V (stretch row)

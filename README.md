@@ -97,11 +97,11 @@ like the extracted layout.
 
 ## 5. CI time
 
-The table below gives the time of `bash .ci/run` on a clean clone with an
-empty HOME, at the commit that added this section. These runs hold no bench
-yet, so they are the first point of the budget and not its measure.
+The table below gives the time of `bash .ci/run` on a clean clone of commit
+0b9c512 with an empty HOME. These runs hold no bench yet, so they are the
+first point of the budget and not its measure.
 
 | cores | how | time |
 |-------|-----|------|
-| 8 | the whole machine | 54 s |
-| 2 | pinned with `taskset -c 0,1` | 106 s |
+| 8 | the whole machine | 62 s |
+| 2 | pinned with `taskset -c 0,1` | 100 s |
