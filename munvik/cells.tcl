@@ -93,7 +93,8 @@ proc ::munvik::cells::role {sizing cell role} {
 #   dummies  dict: model width length fingers net (drain, gate, source and
 #            body all on net)
 #   rows     list of rows, each a list of unit letters, a unit being two
-#            fingers of one device around their drain (D, two dummies)
+#            fingers of one device around their drain (the letter D stands
+#            for two dummy fingers)
 #   letters  dict from unit letter to device name
 
 proc ::munvik::cells::names {} {

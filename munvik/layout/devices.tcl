@@ -29,6 +29,7 @@ namespace eval ::munvik::layout {
     # Rails and spines
     dict set rules rail_margin       0.25    ;# rail to diffusion edge
     dict set rules rail_space        0.40    ;# metal2 rail spacing
+    dict set rules strip_via_width   0.26    ;# via1 on a strip
     dict set rules via1_width        0.32    ;# via1 box side
     dict set rules via2_width        0.40    ;# via2 box side
     dict set rules spine_width       1.00    ;# metal3 spine
@@ -140,8 +141,8 @@ proc ::munvik::layout::finger_row {model width length fingers y} {
 
 # Li, mcon and metal1 over one source or drain contact.
 proc ::munvik::layout::strip_metal {centre bottom top} {
-    set half   [expr {[rule contact] / 2}]
-    set li_end  [rule li_contact_end]
+    set half       [expr {[rule contact] / 2}]
+    set li_end     [rule li_contact_end]
     set metal_half [expr {[rule m1_width] / 2}]
     set metal_end  [rule m1_mcon_end]
 
@@ -159,11 +160,11 @@ proc ::munvik::layout::strip_metal {centre bottom top} {
 # diffusion, joined to the gate. Returns the li box over the licon.
 
 proc ::munvik::layout::gate_pad {centre row side} {
-    set half   [expr {[rule contact] / 2}]
-    set neck   [expr {[dict get $row gate] / 2}]
-    set pad_half   [expr {[rule pad_width] / 2}]
-    set pad_height   [rule pad_height]
-    set offset [rule pad_to_diff]
+    set half        [expr {[rule contact] / 2}]
+    set neck        [expr {[dict get $row gate] / 2}]
+    set pad_half    [expr {[rule pad_width] / 2}]
+    set pad_height  [rule pad_height]
+    set offset      [rule pad_to_diff]
     set diff_top    [expr {[dict get $row y] + [dict get $row height]}]
     set diff_bottom [dict get $row y]
 

@@ -82,12 +82,9 @@ proc ::munvik::layout::draw {description} {
     }
 
     # Rings, inner first
-    set x1 [expr {$longest}]
-    set x2 0
-    dict for {net span} $spines {
-        set x1 [expr {min($x1, [lindex $span 0])}]
-        set x2 [expr {max($x2, [lindex $span 1])}]
-    }
+    set spans [dict values $spines]
+    set x1 [min 0 {*}[lmap span $spans {lindex $span 0}]]
+    set x2 [max $longest {*}[lmap span $spans {lindex $span 1}]]
     set clear [rule ring_clearance]
     set box [list [expr {$x1 - $clear}] [expr {0 - $clear}] \
                  [expr {$x2 + $clear}] \
@@ -152,8 +149,7 @@ proc ::munvik::layout::draw {description} {
 
     return [dict create cell $cell kind [dict get $plan kind] \
                 devices_box $devices_box \
-                source [common_source $description] \
-                edge [list $edge_x1 $edge_y1 $edge_x2 $edge_y2]]
+                source [common_source $description]]
 }
 
 proc ::munvik::layout::grow {box margin} {

@@ -92,20 +92,14 @@ proc ::munvik::layout::gate_rail {net side runs spines} {
     }
     set mcon_y2 [expr {$mcon_y1 + $contact}]
 
-    set x1 {}
-    set x2 {}
     foreach run $runs {
         set run_x1 [lindex $run 0 0]
         set run_x2 [lindex $run end 2]
         paint li $run_x1 $li_y1 $run_x2 $li_y2
         paint mcon $run_x1 $mcon_y1 $run_x2 $mcon_y2
-        if {$x1 eq "" || $run_x1 < $x1} {
-            set x1 $run_x1
-        }
-        if {$x2 eq "" || $run_x2 > $x2} {
-            set x2 $run_x2
-        }
     }
+    set x1 [min {*}[lmap run $runs {lindex $run 0 0}]]
+    set x2 [max {*}[lmap run $runs {lindex $run end 2}]]
 
     set height [rule gate_rail_height]
     if {$side eq "top"} {
@@ -161,14 +155,15 @@ proc ::munvik::layout::strip_rails {row placed spines} {
 
     set y [expr {[dict get $placed y] + $margin}]
     set via [expr {[rule via1_width] / 2}]
+    set strip_via [expr {[rule strip_via_width] / 2}]
     foreach net $order {
         set y2 [expr {$y + $height}]
         set xs {}
         foreach strip $strips strip_net $nets {
             if {$strip_net eq $net} {
                 lappend xs $strip
-                paint via1 [expr {$strip - [nm 0.13]}] [expr {$y + [nm 0.05]}] \
-                    [expr {$strip + [nm 0.13]}] [expr {$y2 - [nm 0.05]}]
+                paint via1 [expr {$strip - $strip_via}] [expr {$y + [nm 0.05]}] \
+                    [expr {$strip + $strip_via}] [expr {$y2 - [nm 0.05]}]
             }
         }
         set x1 [expr {[lindex $xs 0] - $via}]
