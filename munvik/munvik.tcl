@@ -36,6 +36,7 @@ foreach concern {
     layout/rings.tcl
     layout/routing.tcl
     layout/floorplan.tcl
+    layout/magic.tcl
     check/gds.tcl
     check/guard_rings.tcl
 } {

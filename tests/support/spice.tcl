@@ -235,17 +235,28 @@ proc ::spice::fingers {device} {
     list [expr {double($width) / $nf}] $length [expr {$m * $nf}]
 }
 
+# The net of a node: Magic's RC extraction names a net's other pieces
+# NET__PIECE, and every piece belongs to NET.
+proc ::spice::net_of {node} {
+    set cut [string first __ $node]
+    if {$cut > 0} {
+        return [string range $node 0 [expr {$cut - 1}]]
+    }
+    return $node
+}
+
 # Counts fingers by model, finger width, length and nets. Drain and source
 # are interchangeable, so the key holds them sorted.
 proc ::spice::finger_table {netlist} {
     set table [dict create]
     foreach device [dict get $netlist devices] {
         lassign [fingers $device] width length count
-        set channel [lsort [list [dict get $device drain] \
-                                [dict get $device source]]]
+        set channel [lsort [list [net_of [dict get $device drain]] \
+                                [net_of [dict get $device source]]]]
         set key [list [dict get $device model] [format %.6g $width] \
-                     [format %.6g $length] $channel [dict get $device gate] \
-                     [dict get $device body]]
+                     [format %.6g $length] $channel \
+                     [net_of [dict get $device gate]] \
+                     [net_of [dict get $device body]]]
         dict incr table $key $count
     }
     return $table
