@@ -45,10 +45,23 @@ proc ::munvik::cells::load_sizing {path} {
             error "size file $path: cell $cell is not a dict of roles"
         }
         dict for {role device} $roles {
-            check_device $path $cell $role $device
+            if {$role eq "rows"} {
+                check_rows $path $cell $device
+            } else {
+                check_device $path $cell $role $device
+            }
         }
     }
     return $sizing
+}
+
+# A cell may set its row count beside its roles. Rows come in pairs, so that
+# every column of units holds both devices alike.
+proc ::munvik::cells::check_rows {path cell rows} {
+    if {![string is integer -strict $rows] || $rows < 2 || $rows % 2} {
+        error "size file $path: $cell rows '$rows' is not an even count of\
+               at least 2"
+    }
 }
 
 proc ::munvik::cells::check_device {path cell role device} {
@@ -73,6 +86,13 @@ proc ::munvik::cells::check_device {path cell role device} {
         error "size file $path: $cell $role fingers '$fingers' is not a\
                positive whole number"
     }
+    if {[dict exists $device current]} {
+        set current [dict get $device current]
+        if {![string is double -strict $current] || $current <= 0} {
+            error "size file $path: $cell $role current '$current' is not a\
+                   positive number"
+        }
+    }
 }
 
 proc ::munvik::cells::role {sizing cell role} {
@@ -82,14 +102,23 @@ proc ::munvik::cells::role {sizing cell role} {
     return [dict get $sizing $cell $role]
 }
 
+proc ::munvik::cells::row_count {sizing cell} {
+    if {[dict exists $sizing $cell rows]} {
+        return [dict get $sizing $cell rows]
+    }
+    return 2
+}
+
 # ------------------------------------------------------------------------------
 #  Cell descriptions
 # ------------------------------------------------------------------------------
 # A description is a dict:
 #   ports    port names in subcircuit order
 #   devices  list of device dicts: name model width length fingers
-#            drain gate source body, where fingers counts fingers of one
-#            width each (the schematic multiplies one, the layout paints all)
+#            drain gate source body current, where fingers counts fingers
+#            of one width each (the schematic multiplies one, the layout
+#            paints all) and current is the drain current in A, or empty
+#            where the size file gives none
 #   dummies  dict: model width length fingers net (drain, gate, source and
 #            body all on net)
 #   rows     list of rows, each a list of unit letters, a unit being two
@@ -119,28 +148,40 @@ proc ::munvik::cells::units {cell role device quantum} {
 }
 
 proc ::munvik::cells::device {name spec drain gate source body} {
+    set current ""
+    if {[dict exists $spec current]} {
+        set current [dict get $spec current]
+    }
     dict create name $name model [dict get $spec model] \
         width [dict get $spec width] length [dict get $spec length] \
         fingers [dict get $spec fingers] \
-        drain $drain gate $gate source $source body $body
+        drain $drain gate $gate source $source body $body current $current
 }
 
 # ------------------------------------------------------------------------------
 #  Input pair
 # ------------------------------------------------------------------------------
-# Common centroid in two rows, ABBA over BAAB, repeated along the row. Each
-# letter is a unit of two fingers, so a side needs a multiple of 8 fingers.
+# Common centroid, ABBA and BAAB rows in turn, repeated along each row. Each
+# letter is a unit of two fingers, so a side needs a multiple of 4 fingers
+# for each row.
 
 proc ::munvik::cells::input_pair {sizing} {
     set pair [role $sizing input_pair pair]
     if {[dict get $pair model] ne "pfet_01v8"} {
         error "input_pair pair must be pfet_01v8"
     }
-    set units [units input_pair pair $pair 8]
-    set groups [expr {$units / 4}]
+    set count  [row_count $sizing input_pair]
+    set units  [units input_pair pair $pair [expr {4 * $count}]]
+    set groups [expr {2 * $units / $count / 4}]
 
-    set top    [lrepeat $groups A B B A]
-    set bottom [lrepeat $groups B A A B]
+    set rows {}
+    for {set row 0} {$row < $count} {incr row} {
+        if {$row % 2} {
+            lappend rows [lrepeat $groups B A A B]
+        } else {
+            lappend rows [lrepeat $groups A B B A]
+        }
+    }
 
     dict create \
         name    input_pair \
@@ -149,18 +190,20 @@ proc ::munvik::cells::input_pair {sizing} {
             [device pair_p $pair fold_p inp tail tail] \
             [device pair_n $pair fold_n inn tail tail]] \
         dummies [dict create model pfet_01v8 width [dict get $pair width] \
-                     length [dict get $pair length] fingers 4 net tail] \
-        rows    [list $top $bottom] \
+                     length [dict get $pair length] \
+                     fingers [expr {2 * $count}] net tail] \
+        rows    $rows \
         letters {A pair_p B pair_n}
 }
 
 # ------------------------------------------------------------------------------
 #  Sink mirror
 # ------------------------------------------------------------------------------
-# Two rows interdigitated ABAB over BABA, the reference unit in the middle of
-# the top row over a dummy unit, so that both sinks and the reference share
-# one centroid. Each sink needs a multiple of 4 fingers, the reference 2.
-# The reference drain is a port of its own, so that the bias cell's
+# The sinks fill a checkerboard of units, so every row and every column holds
+# as many units of one sink as of the other. The middle of the two inner rows
+# is left to the reference and to dummy units, placed in pairs that mirror
+# through the array's centre, so that both sinks and the reference share one
+# centroid. The reference drain is a port of its own, so that the bias cell's
 # low-voltage cascode can hold it at the sinks' drain voltage.
 
 proc ::munvik::cells::sink_mirror {sizing} {
@@ -171,18 +214,63 @@ proc ::munvik::cells::sink_mirror {sizing} {
             error "sink_mirror $role must be nfet_01v8"
         }
     }
-    if {[dict get $reference fingers] != 2} {
-        error "sink_mirror reference must have 2 fingers"
-    }
     if {[dict get $reference length] != [dict get $sink length]
         || [dict get $reference width] != [dict get $sink width]} {
         error "sink_mirror reference must have the sinks' width and length"
     }
-    set units [units sink_mirror sink $sink 4]
-    set half  [expr {$units / 2}]
+    set count  [row_count $sizing sink_mirror]
+    set units  [units sink_mirror sink $sink 4]
+    set chosen [units sink_mirror reference $reference 4]
 
-    set top    [linsert [lrepeat $half A B] $half R]
-    set bottom [linsert [lrepeat $half B A] $half D]
+    # Slots per row and the middle block of the inner rows
+    set columns 2
+    while {$count * $columns < 2 * $units + $chosen
+           || ($count * $columns - 2 * $units) % 4} {
+        incr columns 2
+    }
+    set block [expr {($count * $columns - 2 * $units) / 2}]
+    set upper [expr {$count / 2 - 1}]
+    set lower [expr {$count / 2}]
+    set middle [expr {$columns / 2}]
+
+    # Mirrored pairs of block slots, nearest the centre first
+    set pairs {}
+    for {set k 0} {$k < $block / 2} {incr k} {
+        lappend pairs [list $upper [expr {$middle - 1 - $k}] \
+                           $lower [expr {$middle + $k}]]
+        lappend pairs [list $upper [expr {$middle + $k}] \
+                           $lower [expr {$middle - 1 - $k}]]
+    }
+    set slots [dict create]
+    foreach pair $pairs {
+        lassign $pair row_a column_a row_b column_b
+        set letter [expr {$chosen > 0 ? "R" : "D"}]
+        dict set slots [list $row_a $column_a] $letter
+        dict set slots [list $row_b $column_b] $letter
+        if {$letter eq "R"} {
+            incr chosen -2
+        }
+    }
+
+    set rows {}
+    set dummy_units 0
+    for {set row 0} {$row < $count} {incr row} {
+        set pattern {}
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[dict exists $slots [list $row $column]]} {
+                set letter [dict get $slots [list $row $column]]
+                if {$letter eq "D"} {
+                    incr dummy_units
+                }
+                lappend pattern $letter
+            } elseif {($row + $column) % 2} {
+                lappend pattern B
+            } else {
+                lappend pattern A
+            }
+        }
+        lappend rows $pattern
+    }
 
     dict create \
         name    sink_mirror \
@@ -192,7 +280,8 @@ proc ::munvik::cells::sink_mirror {sizing} {
             [device sink_n    $sink      fold_n    vbn vss vss] \
             [device reference $reference reference vbn vss vss]] \
         dummies [dict create model nfet_01v8 width [dict get $sink width] \
-                     length [dict get $sink length] fingers 6 net vss] \
-        rows    [list $top $bottom] \
+                     length [dict get $sink length] \
+                     fingers [expr {2 * $count + 2 * $dummy_units}] net vss] \
+        rows    $rows \
         letters {A sink_p B sink_n R reference}
 }

@@ -15,9 +15,9 @@ namespace eval ::driver {
         pattern *.test \
         pending [file join $root signoff pending]]
 
-    variable missPrefix munvik:miss:
+    variable miss_prefix munvik:miss:
 
-    variable summaryPattern [join {
+    variable summary_pattern [join {
         {^(.*):} {\tTotal\t(\d+)} {\tPassed\t(\d+)} {\tSkipped\t(\d+)}
         {\tFailed\t(\d+)$}
     } ""]
@@ -71,7 +71,7 @@ proc ::driver::shown {path} {
 # rows that name no single test) and problems (messages that fail the run).
 
 proc ::driver::read_pending {path} {
-    variable missPrefix
+    variable miss_prefix
     set pending [dict create misses {} wildcards {} problems {}]
 
     if {[catch {open $path r} channel]} {
@@ -91,7 +91,7 @@ proc ::driver::read_pending {path} {
         set where "[shown $path] line $number"
 
         regexp {^(\S+)\s*(.*)$} $line -> key reason
-        if {$key eq $missPrefix} {
+        if {$key eq $miss_prefix} {
             dict lappend pending problems "$where: $key names no test"
             continue
         }
@@ -103,15 +103,15 @@ proc ::driver::read_pending {path} {
             dict lappend pending problems "$where: $key has no reason"
             continue
         }
-        if {$key eq [string trimright $missPrefix :]} {
+        if {$key eq [string trimright $miss_prefix :]} {
             dict lappend pending wildcards $key
             continue
         }
-        if {[string first $missPrefix $key] != 0} {
+        if {[string first $miss_prefix $key] != 0} {
             continue
         }
 
-        set name [string range $key [string length $missPrefix] end]
+        set name [string range $key [string length $miss_prefix] end]
         if {[string match {*[*?[]*} $name]} {
             dict lappend pending wildcards $key
         } elseif {[dict exists $pending misses $name]} {
@@ -168,7 +168,7 @@ proc ::driver::run_file {path} {
 # first one whose name starts the opening line.
 
 proc ::driver::parse {output} {
-    variable summaryPattern
+    variable summary_pattern
     set results   {}
     set summaries {}
     set current   ""
@@ -198,7 +198,7 @@ proc ::driver::parse {output} {
         } elseif {[regexp {^==== (.+) FAILED$} $line]} {
             set opening $line
             set block [list $line]
-        } elseif {[regexp $summaryPattern $line -> file total passed \
+        } elseif {[regexp $summary_pattern $line -> file total passed \
                        skipped failed]} {
             lappend summaries [dict create total $total passed $passed \
                                    skipped $skipped failed $failed]
@@ -293,7 +293,7 @@ proc ::driver::indented {text {limit 0}} {
 }
 
 proc ::driver::judge {runs pending options} {
-    variable missPrefix
+    variable miss_prefix
     set passed   0
     set misses   {}
     set failures {}
@@ -329,7 +329,7 @@ proc ::driver::judge {runs pending options} {
                 passed {
                     if {$listed} {
                         lappend failures "miss passed   $name in $file,\
-                                          remove row $missPrefix$name"
+                                          remove row $miss_prefix$name"
                     } else {
                         incr passed
                     }
@@ -359,7 +359,7 @@ proc ::driver::judge {runs pending options} {
     }
     dict for {name row} [dict get $pending misses] {
         if {![dict exists $seen $name]} {
-            lappend failures "stale row     $missPrefix$name on line\
+            lappend failures "stale row     $miss_prefix$name on line\
                               [dict get $row line] names no test that ran"
         }
     }

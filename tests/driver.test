@@ -166,7 +166,23 @@ test driver-4.8 {every broken file is reported in one run} -body {
     set run [drive broken]
     list {*}[verdict $run] \
         [llength [lsearch -all -glob [dict get $run lines] "file failed   *"]]
-} -result {1 {0 listed misses} {7 passed, 8 failed} 7}
+} -result {1 {0 listed misses} {9 passed, 11 failed} 9}
+
+test driver-4.9 {a summary counting a failure as passed fails the run} -body {
+    set run [drive broken --pattern split_summary.case]
+    list {*}[verdict $run] \
+        [printed $run "file failed   *broken/split_summary.case summary gives\
+                       2 total, 2 passed, 0 failed, 0 skipped but the output\
+                       shows 2, 1, 1, 0"] \
+        [printed $run "failed        splitsummary-1.2 in *split_summary.case"]
+} -result {1 {0 listed misses} {1 passed, 2 failed} 1 1}
+
+test driver-4.10 {a file that prints two summary lines fails the run} -body {
+    set run [drive broken --pattern two_summaries.case]
+    list {*}[verdict $run] \
+        [printed $run "file failed   *broken/two_summaries.case printed 2\
+                       summary lines"]
+} -result {1 {0 listed misses} {1 passed, 1 failed} 1}
 
 # ------------------------------------------------------------------------------
 #  Options

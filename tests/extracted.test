@@ -19,16 +19,26 @@ set sizing      [file join $root tests cases provisional_sizing.tcl]
 set tolerance   0.02
 file mkdir $work
 
+# Limits of the extracted layout against its schematic
+set limits [dict create \
+    sides       0.001 \
+    ratio       0.005 \
+    wiring      40e-15 \
+    folds       0.02 \
+    inputs      0.005]
+
 # Port voltages and probed sources of each cell. The pair draws about 100 uA
 # a side at 0.63 V from gate to source, near its design current. The sinks
 # draw about 260 uA each, with the reference drain held at their drain voltage.
 set benches [dict create \
     input_pair   {biases {inp 0.42  inn 0.42  fold_p 0.3  fold_n 0.3
                           tail 1.05  vss 0}
-                  probes {fold_p fold_n tail}} \
+                  probes {fold_p fold_n tail}
+                  loads  {inp inn fold_p fold_n}} \
     sink_mirror  {biases {fold_p 0.5  fold_n 0.5  vbn 0.65  reference 0.5
                           vss 0}
-                  probes {fold_p fold_n reference}}]
+                  probes {fold_p fold_n reference}
+                  loads  {fold_p fold_n}}]
 
 # ------------------------------------------------------------------------------
 #  Netlists
@@ -103,6 +113,19 @@ proc cell_runs {cell schematic extracted} {
         multi_finger  [::spice::multi_finger $schematic]]
 
     set runs {}
+    foreach form {schematic extracted} {
+        foreach port [dict get $bench loads] {
+            set text [::spice::capacitance_deck "$cell $form load on $port" \
+                          [dict get $bodies $form] $cell $ports \
+                          [dict get $bench biases] $port]
+            lappend runs [dict create \
+                key     [list $cell $form load $port] \
+                folder  [file join $::work ac $cell $form.$port] \
+                mode    kit \
+                printed [dict create $port c_$port] \
+                text    $text]
+        }
+    }
     dict for {form body} $bodies {
         foreach mode {kit plain} {
             set text [::spice::deck "$cell $form in the $mode mode" $body \
@@ -133,6 +156,10 @@ proc operating_points {} {
                     dict set points [list $cell $form $mode] \
                         [list error "$cell: $outcome"]
                 }
+                foreach port [dict get $bench loads] {
+                    dict set points [list $cell $form load $port] \
+                        [list error "$cell: $outcome"]
+                }
             }
         } else {
             lappend runs {*}$outcome
@@ -157,6 +184,19 @@ proc currents {cell form mode} {
     return $value
 }
 
+# Capacitance of one port at 1 MHz, every other port held
+proc load {cell form port} {
+    global points
+    if {![info exists points]} {
+        operating_points
+    }
+    lassign [dict get $points [list $cell $form load $port]] state value
+    if {$state ne "ok"} {
+        error $value
+    }
+    return [dict get $value $port]
+}
+
 proc microamps {value} {
     format %.4f [expr {$value * 1e6}]
 }
@@ -173,12 +213,23 @@ proc apart {cell form mode probe} {
     return $difference
 }
 
-proc worst {cell form mode} {
-    set worst 0
-    foreach probe [dict get $::benches $cell probes] {
-        set worst [expr {max($worst, [apart $cell $form $mode $probe])}]
+proc worst_of {differences} {
+    if {![llength $differences]} {
+        error "no differences to judge"
+    }
+    set worst [lindex $differences 0]
+    foreach difference $differences {
+        if {$difference > $worst} {
+            set worst $difference
+        }
     }
     return $worst
+}
+
+proc worst {cell form mode} {
+    worst_of [lmap probe [dict get $::benches $cell probes] {
+        apart $cell $form $mode $probe
+    }]
 }
 
 proc verdict {difference} {
@@ -186,6 +237,28 @@ proc verdict {difference} {
         return agree
     }
     format "%.3f %% apart" [expr {100 * $difference}]
+}
+
+# Relative gap of two like figures, against the smaller one
+proc spread {first second} {
+    set least [expr {min(abs($first), abs($second))}]
+    if {$least <= 0} {
+        error "figures $first and $second cannot be compared"
+    }
+    expr {abs($first - $second) / $least}
+}
+
+# Judges a figure against the named limit: 'within' or the figure past it.
+proc judge {name figure} {
+    set limit [dict get $::limits $name]
+    if {$figure <= $limit} {
+        return within
+    }
+    format "%.4g past %.4g" $figure $limit
+}
+
+proc femtofarads {value} {
+    format %.2f [expr {$value * 1e15}]
 }
 
 # Runs one deck of tests/cases/extracted and returns its currents.
@@ -223,6 +296,24 @@ test extracted-read-parasitics {Magic's wiring capacitors are read and not count
     list [dict get $netlist name] [dict get $netlist ports] \
         [llength [dict get $netlist devices]] [dict get $netlist parasitics]
 } -result {pair {inp inn fold_p fold_n tail vss} 10 2}
+
+test extracted-read-rc-form {pieces of a net count as the net, resistors kept} -body {
+    set netlist [::spice::parse [case_path rc_form.spice]]
+    list [::spice::compare_tables [table_of kit_form] \
+              [::spice::finger_table $netlist]] \
+        [dict get $netlist parasitics]
+} -result {{} 6}
+
+test extracted-read-rc-text {the RC deck keeps every resistor} -body {
+    llength [regexp -all -inline -line {^Rw\d+ } \
+                 [::spice::subckt_text [case_path rc_form.spice]]]
+} -result 4
+
+test extracted-net-of {a piece maps to its net and a plain net to itself} -body {
+    lmap node {fold_p__label2xt3 fold_p tail__label4xn1 __lonely} {
+        ::spice::net_of $node
+    }
+} -result {fold_p fold_p tail __lonely}
 
 test extracted-read-short {one finger short in the layout is found} -body {
     ::spice::compare_tables [table_of kit_form] [table_of short_finger]
@@ -321,6 +412,46 @@ test extracted-limit-zero {a schematic current of zero cannot be compared} -body
     ::spice::difference 0 1e-6
 } -returnCodes error -result {reference current 0 A is below 1e-9 A}
 
+test extracted-worst-rising {the larger of two differences is the worst} -body {
+    worst_of {0.011 0.019}
+} -result 0.019
+
+test extracted-worst-falling {the larger comes first as well} -body {
+    worst_of {0.019 0.011}
+} -result 0.019
+
+test extracted-worst-none {no differences cannot be judged} -body {
+    worst_of {}
+} -returnCodes error -result {no differences to judge}
+
+test extracted-spread-order {a spread is the same in both orders} -body {
+    list [spread 100.0 101.0] [spread 101.0 100.0]
+} -result {0.01 0.01}
+
+test extracted-spread-zero {a spread against zero cannot be judged} -body {
+    spread 0 1e-15
+} -returnCodes error -result {figures 0 and 1e-15 cannot be compared}
+
+test extracted-limit-sides {pair sides 0.1 % apart pass and 0.11 % fail} -body {
+    list [judge sides [spread 100.0 100.1]] [judge sides [spread 100.0 100.11]]
+} -result {within {0.0011 past 0.001}}
+
+test extracted-limit-ratio {a ratio 0.5 % off passes and 0.51 % fails} -body {
+    list [judge ratio [spread 15.0 15.075]] [judge ratio [spread 15.0 15.0765]]
+} -result {within {0.0051 past 0.005}}
+
+test extracted-limit-wiring {40 fF of wiring passes and 40.1 fF fails} -body {
+    list [judge wiring 40e-15] [judge wiring 40.1e-15]
+} -result {within {4.01e-14 past 4e-14}}
+
+test extracted-limit-folds {folding nodes 2 % apart pass and 2.01 % fail} -body {
+    list [judge folds [spread 100.0 102.0]] [judge folds [spread 100.0 102.01]]
+} -result {within {0.0201 past 0.02}}
+
+test extracted-limit-inputs {inputs 0.5 % apart pass and 0.51 % fail} -body {
+    list [judge inputs [spread 200.0 201.0]] [judge inputs [spread 201.02 200.0]]
+} -result {within {0.0051 past 0.005}}
+
 # ------------------------------------------------------------------------------
 #  ngspice runs
 # ------------------------------------------------------------------------------
@@ -396,6 +527,30 @@ foreach cell [dict keys $benches] {
         }
     }
 
+    # Wiring on the folding nodes and inputs, from an AC run at 1 MHz
+    foreach port [dict get $benches $cell loads] {
+        if {$port ni {fold_p fold_n}} {
+            continue
+        }
+        test extracted-$cell-wiring-$port \
+            "the $cell wiring adds at most 40 fF to $port" -body {
+            set drawn [load $cell schematic $port]
+            set found [load $cell extracted $port]
+            puts [format "%-11s C(%s) schematic %8s fF  extracted %8s fF \
+                          wiring %7s fF" $cell $port [femtofarads $drawn] \
+                      [femtofarads $found] [femtofarads [expr {$found - $drawn}]]]
+            judge wiring [expr {$found - $drawn}]
+        } -result within
+    }
+
+    test extracted-$cell-folds "the $cell folding nodes carry like loads" -body {
+        set figure [spread [load $cell extracted fold_p] \
+                        [load $cell extracted fold_n]]
+        puts [format "%-11s C(fold_p) and C(fold_n) %.3f %% apart" $cell \
+                  [expr {100 * $figure}]]
+        judge folds $figure
+    } -result within
+
     # The same comparison must tell the multi-finger form apart where the
     # models treat it differently. The kit-mode figure is printed beside it.
     test extracted-$cell-multi-finger \
@@ -414,6 +569,52 @@ foreach cell [dict keys $benches] {
         }
         format "only %.3f %% apart" [expr {100 * $plain}]
     } -result {told apart}
+}
+
+# ------------------------------------------------------------------------------
+#  Matching after extraction
+# ------------------------------------------------------------------------------
+
+test extracted-input_pair-inputs {the pair inputs carry like loads} -body {
+    foreach port {inp inn} {
+        puts [format "input_pair  C(%s) schematic %8s fF  extracted %8s fF" \
+                  $port [femtofarads [load input_pair schematic $port]] \
+                  [femtofarads [load input_pair extracted $port]]]
+    }
+    set figure [spread [load input_pair extracted inp] \
+                    [load input_pair extracted inn]]
+    puts [format "input_pair  C(inp) and C(inn) %.4f %% apart" \
+              [expr {100 * $figure}]]
+    judge inputs $figure
+} -result within
+
+test extracted-input_pair-sides {the pair sides draw like currents} -body {
+    set currents [currents input_pair extracted kit]
+    set figure [spread [dict get $currents fold_p] [dict get $currents fold_n]]
+    puts [format "input_pair  sides %.4f %% apart" [expr {100 * $figure}]]
+    judge sides $figure
+} -result within
+
+test extracted-sink_mirror-sides {the two sinks draw like currents} -body {
+    set currents [currents sink_mirror extracted kit]
+    set figure [spread [dict get $currents fold_p] [dict get $currents fold_n]]
+    puts [format "sink_mirror sinks %.4f %% apart" [expr {100 * $figure}]]
+    judge sides $figure
+} -result within
+
+foreach sink {fold_p fold_n} {
+    test extracted-sink_mirror-ratio-$sink \
+        "the $sink sink keeps its ratio to the reference" -body {
+        set ratios {}
+        foreach form {schematic extracted} {
+            set currents [currents sink_mirror $form kit]
+            lappend ratios [expr {[dict get $currents $sink]
+                                  / [dict get $currents reference]}]
+        }
+        puts [format "sink_mirror %s to reference schematic %.4f \
+                      extracted %.4f" $sink {*}$ratios]
+        judge ratio [spread {*}$ratios]
+    } -result within
 }
 
 cleanupTests

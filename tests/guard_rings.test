@@ -398,12 +398,38 @@ test input-1.1 {a missing GDS fails} -body {
 } -result 1 -match glob \
   -output "guard_rings: GDS file */absent.gds does not exist\nguard_rings: FAIL (1 problem)\n"
 
+# Good bytes with a new length on the first BOUNDARY record
+proc relength {length} {
+    string replace $::good $::boundary [expr {$::boundary + 1}] \
+        [binary format S $length]
+}
+
 test input-1.2 {a bad record length fails} -body {
-    write_bytes bad_length [string replace $good $boundary \
-        [expr {$boundary + 1}] [binary format S 5]]
+    write_bytes bad_length [relength 5]
     failure [gds_path bad_length] [record input_pair]
 } -result 1 -match glob \
   -output "guard_rings: GDS file */bad_length.gds has a bad record length 5 at byte $boundary\n*"
+
+test input-1.14 {a record length of 2 fails} -body {
+    write_bytes length_2 [relength 2]
+    failure [gds_path length_2] [record input_pair]
+} -result 1 -match glob \
+  -output "guard_rings: GDS file */length_2.gds has a bad record length 2 at byte $boundary\n*"
+
+test input-1.15 {a record length of 0 fails} -body {
+    write_bytes length_0 [relength 0]
+    failure [gds_path length_0] [record input_pair]
+} -result 1 -match glob \
+  -output "guard_rings: GDS file */length_0.gds has a bad record length 0 at byte $boundary\n*"
+
+test input-1.16 {a header-only record of length 4 is read} -body {
+    write_bytes length_4 $good
+    binary scan $good @${boundary}Su length
+    set library [::munvik::check::gds::read [gds_path length_4]]
+    set shapes [dict get [::munvik::check::gds::structure $library input_pair] \
+                    shapes]
+    list $length [expr {[dict size $shapes] > 0}]
+} -result {4 1}
 
 test input-1.3 {an unknown record fails} -body {
     write_bytes unknown_record [string range $good 0 $boundary-1][binary format \
@@ -489,6 +515,21 @@ test input-2.5 {a group without a box fails} -body {
 test input-2.6 {a reversed box fails} -body {
     failure [gds_path pair_record] [record bad_box]
 } -result 1 -match glob -output "*group input_pair box '6 0 0 4' is not x1 y1 x2 y2*"
+
+test input-2.10 {a box of zero width fails} -body {
+    failure [gds_path pair_record] [record zero_width]
+} -result 1 -match glob \
+  -output "*group input_pair box '3 0 3 4' is not x1 y1 x2 y2 with x1 < x2 and y1 < y2\n*"
+
+test input-2.11 {a box of zero height fails} -body {
+    failure [gds_path pair_record] [record zero_height]
+} -result 1 -match glob \
+  -output "*group input_pair box '0 2 6 2' is not x1 y1 x2 y2 with x1 < x2 and y1 < y2\n*"
+
+test input-2.12 {a box one database unit on a side is read} -body {
+    dict get [::munvik::check::guard_rings::read_record [record unit_box]] \
+        groups input_pair box
+} -result {3 2 3.001 2.001}
 
 test input-2.7 {a kind without a ring list fails} -body {
     failure [gds_path pair_record] [record unknown_kind]

@@ -176,11 +176,11 @@ test layout-pair-ports {input pair ports labelled in order} -body {
     ports $extracted(input_pair)
 } -result {inp inn fold_p fold_n tail vss}
 
-test layout-sink-order {sink rows read back A R B over B, dummy unit, A} -body {
+test layout-sink-order {sink rows read back with the reference mirrored} -body {
     lmap row [rows [fingers $extracted(sink_mirror)]] {
         string map {fold_p A fold_n B reference R} [join [letters $row drain] ""]
     }
-} -result {DARBD DBDDAD}
+} -result {DARDDBD DBDDRAD}
 
 test layout-sink-dummies {one dummy finger at each row end, all on vss} -body {
     set result {}
@@ -192,10 +192,12 @@ test layout-sink-dummies {one dummy finger at each row end, all on vss} -body {
     lsort -unique $result
 } -result {{vss vss vss vss}}
 
-test layout-sink-dummy-unit {the dummy unit under the reference is tied off} -body {
-    set row [lindex [rows [fingers $extracted(sink_mirror)]] 1]
-    lmap finger [lrange $row 3 4] {lrange $finger 2 end}
-} -result {{vss vss vss vss} {vss vss vss vss}}
+test layout-sink-dummy-unit {the dummy units beside the reference are tied off} -body {
+    lassign [rows [fingers $extracted(sink_mirror)]] upper lower
+    lmap finger [concat [lrange $upper 5 6] [lrange $lower 3 4]] {
+        lrange $finger 2 end
+    }
+} -result [lrepeat 4 {vss vss vss vss}]
 
 test layout-sink-gates {every sink and reference gate on vbn} -body {
     set gates {}
@@ -206,7 +208,7 @@ test layout-sink-gates {every sink and reference gate on vbn} -body {
         }
     }
     list [llength $gates] [lsort -unique $gates]
-} -result {10 vbn}
+} -result {12 vbn}
 
 test layout-sink-ports {sink mirror ports labelled in order} -body {
     ports $extracted(sink_mirror)
@@ -264,8 +266,10 @@ test layout-sink-full-order {the provisional sink reads back its rows} -body {
     lmap row [rows [fingers $extracted_full(sink_mirror)]] {
         string map {fold_p A fold_n B reference R} [join [letters $row drain] ""]
     }
-} -result [list D[string repeat AB 7]AR[string repeat BA 7]BD \
-               D[string repeat BA 7]BDD[string repeat AB 7]AD]
+} -result [list D[string repeat AB 8]D \
+               D[string repeat BA 3]BRDDA[string repeat BA 3]D \
+               D[string repeat AB 3]ADDRB[string repeat AB 3]D \
+               D[string repeat BA 8]D]
 
 test layout-pair-centroid {both pair sides share one centroid at each size} -body {
     lmap text [list $extracted(input_pair) $extracted_full(input_pair)] {
@@ -274,23 +278,256 @@ test layout-pair-centroid {both pair sides share one centroid at each size} -bod
     }
 } -result {1 1}
 
-test layout-sink-centroid {sinks share one centroid and the reference its x} -body {
+test layout-sink-centroid {sinks and reference share one centroid in x and y} -body {
     lmap text [list $extracted(sink_mirror) $extracted_full(sink_mirror)] {
         set centre [centroids $text drain]
-        list [expr {[dict get $centre fold_p] eq [dict get $centre fold_n]}] \
-            [expr {[lindex [dict get $centre fold_p] 0]
-                   == [lindex [dict get $centre reference] 0]}]
+        foreach net {fold_p fold_n reference} {
+            puts [format "sink_mirror centroid %-9s x %10.1f  y %10.1f" $net \
+                      {*}[dict get $centre $net]]
+        }
+        lmap axis {0 1} {
+            expr {[lindex [dict get $centre fold_p] $axis]
+                  == [lindex [dict get $centre fold_n] $axis]
+                  && [lindex [dict get $centre fold_p] $axis]
+                  == [lindex [dict get $centre reference] $axis]}
+        }
     }
 } -result {{1 1} {1 1}}
+
+test layout-sink-balance {every row and column holds as many A as B units} -body {
+    set description [::munvik::cells::describe $provisional sink_mirror]
+    set rows [dict get $description rows]
+    set problems {}
+    foreach pattern $rows index [lsearch -all $rows *] {
+        if {[llength [lsearch -all $pattern A]] != [llength [lsearch -all $pattern B]]} {
+            lappend problems "row $index"
+        }
+    }
+    for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+        set letters [lmap pattern $rows {lindex $pattern $column}]
+        if {[llength [lsearch -all $letters A]] != [llength [lsearch -all $letters B]]} {
+            lappend problems "column $column"
+        }
+    }
+    list [llength $rows] $problems
+} -result {4 {}}
 
 test layout-finger-totals {provisional finger counts read back} -body {
     list [llength [fingers $extracted_full(input_pair)]] \
         [llength [fingers $extracted_full(sink_mirror)]]
-} -result {164 128}
+} -result {164 136}
+
+# ------------------------------------------------------------------------------
+#  Cell widths and via cuts
+# ------------------------------------------------------------------------------
+# The cuts are counted in the written GDS and held against the average
+# current that the kit's LEF allows a cut at 90 C, a third of it on each.
+
+set width_limit 0.15
+set technology_lef [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd \
+                        techlef sky130_fd_sc_hd__nom.tlef]
+set cut_layers {via1 {via 68/44} via2 {via2 69/44}}
+
+proc layout_of {folder cell} {
+    set library [::munvik::check::gds::read [file join $folder $cell.gds]]
+    list [::munvik::check::gds::structure $library $cell] \
+        [::munvik::check::gds::micrometres $library]
+}
+
+proc cell_width {folder cell} {
+    lassign [layout_of $folder $cell] structure unit
+    set xs {}
+    dict for {layer boxes} [dict get $structure shapes] {
+        foreach box $boxes {
+            lappend xs [lindex $box 0] [lindex $box 2]
+        }
+    }
+    expr {([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) * $unit}
+}
+
+proc width_verdict {pair sink} {
+    set figure [expr {abs($sink - $pair) / $pair}]
+    if {$figure <= $::width_limit} {
+        return within
+    }
+    format "%.4g past %.4g" $figure $::width_limit
+}
+
+# Average current of one cut of each layer, in A
+proc cut_ratings {path} {
+    if {![file readable $path]} {
+        error "technology LEF $path cannot be read"
+    }
+    set channel [open $path r]
+    set text "\n[read $channel]"
+    close $channel
+    set ratings [dict create]
+    dict for {layer entry} $::cut_layers {
+        set name [lindex $entry 0]
+        if {![regexp "\nLAYER $name\\s*\n(.*?)\nEND $name\\s*\n" $text -> body]
+            || ![regexp {DCCURRENTDENSITY\s+AVERAGE\s+(\S+)\s*;} $body -> value]
+            || ![string is double -strict $value]} {
+            error "technology LEF $path gives no average current for $name"
+        }
+        dict set ratings $layer [expr {$value * 1e-3}]
+    }
+    return $ratings
+}
+
+proc via_records {path} {
+    if {![file readable $path]} {
+        error "via record $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set vias {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[catch {lassign $line layer net current box} message]
+            || [llength $line] != 4 || [llength $box] != 4
+            || ![string is double -strict $current]} {
+            error "via record $path line $number is not parsed: $line"
+        }
+        lappend vias [list $layer $net $current $box]
+    }
+    if {![llength $vias]} {
+        error "via record $path holds no via"
+    }
+    return $vias
+}
+
+# Problems of each via box whose cuts carry more than a third of their
+# rating. Cuts are given as dict from layer to boxes in um.
+proc via_problems {vias cuts ratings} {
+    set problems {}
+    foreach via $vias {
+        lassign $via layer net current box
+        if {![dict exists $ratings $layer]} {
+            error "no current rating for $layer"
+        }
+        lassign $box x1 y1 x2 y2
+        set count 0
+        foreach cut [dict get $cuts $layer] {
+            lassign $cut cx1 cy1 cx2 cy2
+            set x [expr {($cx1 + $cx2) / 2.0}]
+            set y [expr {($cy1 + $cy2) / 2.0}]
+            if {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2} {
+                incr count
+            }
+        }
+        set limit [expr {[dict get $ratings $layer] / 3.0}]
+        if {$count == 0} {
+            lappend problems "$layer $net at {$box} has no cut"
+        } elseif {$current / $count > $limit * (1 + 1e-9)} {
+            lappend problems [format "%s %s at {%s}: %d cuts carry %.1f uA\
+                each, above %.1f uA" $layer $net $box $count \
+                [expr {$current / $count * 1e6}] [expr {$limit * 1e6}]]
+        }
+    }
+    return $problems
+}
+
+proc gds_cuts {folder cell} {
+    lassign [layout_of $folder $cell] structure unit
+    set cuts [dict create]
+    dict for {layer entry} $::cut_layers {
+        set key [lindex $entry 1]
+        set boxes {}
+        if {[dict exists $structure shapes $key]} {
+            foreach box [dict get $structure shapes $key] {
+                lappend boxes [lmap value $box {expr {$value * $unit}}]
+            }
+        }
+        dict set cuts $layer $boxes
+    }
+    return $cuts
+}
+
+test layout-width {the sink mirror lies within 15 % of the pair's width} -body {
+    set pair [cell_width $full input_pair]
+    set sink [cell_width $full sink_mirror]
+    puts [format "cell widths input_pair %.2f um  sink_mirror %.2f um" $pair $sink]
+    width_verdict $pair $sink
+} -result within
+
+test layout-width-limit {a width 15 % off passes and 15.1 % fails} -body {
+    list [width_verdict 100.0 115.0] [width_verdict 100.0 84.9]
+} -result {within {0.151 past 0.15}}
+
+test layout-cut-ratings {the kit's LEF gives a third of 0.29 and 0.48 mA} -body {
+    dict map {layer rating} [cut_ratings $technology_lef] {
+        format %.4f [expr {$rating / 3.0 * 1e3}]
+    }
+} -result {via1 0.0967 via2 0.1600}
+
+test layout-cut-ratings-missing {a LEF without the via2 rating fails} -body {
+    set path [file join $work short.tlef]
+    set channel [open $path w]
+    puts $channel "LAYER via\n  DCCURRENTDENSITY AVERAGE 0.29 ;\nEND via\n"
+    close $channel
+    cut_ratings $path
+} -returnCodes error -match glob -result {*gives no average current for via2}
+
+foreach cell {input_pair sink_mirror} {
+    test layout-cuts-$cell "no via cut of the $cell carries a third of its rating" -body {
+        set vias [via_records [file join $full $cell.vias]]
+        set worst 0.0
+        foreach via $vias {
+            set worst [expr {max($worst, [lindex $via 2])}]
+        }
+        puts [format "%-11s %d via boxes, largest current %.1f uA" $cell \
+                  [llength $vias] [expr {$worst * 1e6}]]
+        via_problems $vias [gds_cuts $full $cell] [cut_ratings $technology_lef]
+    } -result {}
+}
+
+test layout-cuts-limit {one cut at a third of the rating passes, past it fails} -body {
+    set ratings {via2 0.48e-3}
+    set cuts {via2 {{0.1 0.1 0.3 0.3} {0.5 0.1 0.7 0.3}}}
+    list [via_problems {{via2 tail 0.32e-3 {0 0 0.8 0.4}}} $cuts $ratings] \
+        [via_problems {{via2 tail 0.321e-3 {0 0 0.8 0.4}}} $cuts $ratings]
+} -result {{} {{via2 tail at {0 0 0.8 0.4}: 2 cuts carry 160.5 uA each, above 160.0 uA}}}
+
+test layout-cuts-none {a via box without a cut fails} -body {
+    via_problems {{via1 fold_p 1e-6 {5 5 6 6}}} {via1 {{0.1 0.1 0.25 0.25}}} \
+        {via1 0.29e-3}
+} -result {{via1 fold_p at {5 5 6 6} has no cut}}
+
+test layout-cuts-garbled {a garbled via record fails} -body {
+    set path [file join $work garbled.vias]
+    set channel [open $path w]
+    puts $channel "via2 tail many {0 0 1 1}"
+    close $channel
+    via_records $path
+} -returnCodes error -match glob -result {*line 1 is not parsed: via2 tail many*}
 
 # ------------------------------------------------------------------------------
 #  Refused inputs
 # ------------------------------------------------------------------------------
+
+test layout-no-current {a device without a current fails} -body {
+    set sizing [dict replace $small input_pair \
+                    {pair {model pfet_01v8 width 5 length 0.15 fingers 8}}]
+    ::munvik::layout::draw [::munvik::cells::describe $sizing input_pair]
+} -returnCodes error -result {input_pair pair_p has no current, and its vias are sized from it}
+
+test layout-reference-refused {a reference of 2 fingers fails} -body {
+    set sizing [dict set small sink_mirror reference fingers 2]
+    ::munvik::cells::describe $sizing sink_mirror
+} -returnCodes error -result {sink_mirror reference has 2 fingers, not a multiple of 4}
+
+test layout-rows-refused {an odd row count fails} -body {
+    set path [file join $work odd_rows.tcl]
+    set channel [open $path w]
+    puts $channel {set sizing {sink_mirror {rows 3}}}
+    close $channel
+    ::munvik::cells::load_sizing $path
+} -returnCodes error -match glob -result {*sink_mirror rows '3' is not an even count of at least 2}
 
 test layout-pair-fingers-refused {a pair side not a multiple of 8 fails} -body {
     set sizing [dict replace $small input_pair \
@@ -300,7 +537,8 @@ test layout-pair-fingers-refused {a pair side not a multiple of 8 fails} -body {
 
 test layout-off-grid {a length off the 5 nm grid fails} -body {
     set sizing [dict replace $small input_pair \
-                    {pair {model pfet_01v8 width 5 length 0.152 fingers 8}}]
+                    {pair {model pfet_01v8 width 5 length 0.152 fingers 8
+                           current 10e-6}}]
     ::munvik::layout::draw [::munvik::cells::describe $sizing input_pair]
 } -returnCodes error -match glob -result {*off the 5 nm grid*}
 

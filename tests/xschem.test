@@ -221,14 +221,18 @@ test xschem-2.4 "every instance is one finger of 5 um" -body {
 #  Dummies
 # ------------------------------------------------------------------------------
 
+# Two row ends a row, and two fingers a dummy unit of the sink mirror
+set sink_dummies [dict create provisional_sizing 12.0 small_sizing 8.0]
+
 foreach name $sizes {
     test xschem-3.1.$name "input_pair dummies all on tail, $name" -body {
         summary $name input_pair XMdummy
     } -result {sky130_fd_pr__pfet_01v8 5.0 1.0 0.15 4.0 4.0 {tail tail tail tail}}
 
+    set count [dict get $sink_dummies $name]
     test xschem-3.2.$name "sink_mirror dummies all on vss, $name" -body {
         summary $name sink_mirror XMdummy
-    } -result {sky130_fd_pr__nfet_01v8 5.0 1.0 1.0 6.0 6.0 {vss vss vss vss}}
+    } -result [list sky130_fd_pr__nfet_01v8 5.0 1.0 1.0 $count $count {vss vss vss vss}]
 }
 
 # ------------------------------------------------------------------------------
@@ -248,17 +252,17 @@ test xschem-4.1 "provisional input_pair, 80 + 80 + 4 dummies" -body {
     total_fingers provisional_sizing input_pair
 } -result {3 164}
 
-test xschem-4.2 "provisional sink_mirror, 60 + 60 + 2 + 6 dummies" -body {
+test xschem-4.2 "provisional sink_mirror, 60 + 60 + 4 + 12 dummies" -body {
     total_fingers provisional_sizing sink_mirror
-} -result {4 128}
+} -result {4 136}
 
 test xschem-4.3 "small input_pair, 8 + 8 + 4 dummies" -body {
     total_fingers small_sizing input_pair
 } -result {3 20}
 
-test xschem-4.4 "small sink_mirror, 4 + 4 + 2 + 6 dummies" -body {
+test xschem-4.4 "small sink_mirror, 4 + 4 + 4 + 8 dummies" -body {
     total_fingers small_sizing sink_mirror
-} -result {4 16}
+} -result {4 20}
 
 # ------------------------------------------------------------------------------
 #  Missing roles

@@ -26,15 +26,29 @@ namespace eval ::munvik::layout {
     dict set rules channel           1.10    ;# gate channel above a row
     dict set rules row_gap           0.60    ;# channel to next channel
 
-    # Rails and spines
+    # Tracks and rails
     dict set rules rail_margin       0.25    ;# rail to diffusion edge
-    dict set rules rail_space        0.40    ;# metal2 rail spacing
+    dict set rules track_height      0.40    ;# metal2 drain track
+    dict set rules track_space       0.80    ;# drain track to track
+    dict set rules source_gap        0.80    ;# drain track to source rail
+    dict set rules source_least      0.60    ;# narrowest source rail
+
+    # Vias and spines
     dict set rules strip_via_width   0.26    ;# via1 on a strip
     dict set rules via1_width        0.32    ;# via1 box side
     dict set rules via2_width        0.40    ;# via2 box side
-    dict set rules spine_width       1.00    ;# metal3 spine
-    dict set rules spine_space       0.60
+    dict set rules via2_metal3_end   0.065   ;# metal3 past via2
+    dict set rules spine_width       0.60    ;# metal3 spine
+    dict set rules spine_space       1.40
     dict set rules spine_clearance   0.80    ;# array to first spine
+
+    # Via cuts as Magic writes them: border, cut, space
+    dict set rules via1_cut          {0.055 0.15 0.17}
+    dict set rules via2_cut          {0.04  0.20 0.20}
+
+    # Average current of one cut at 90 C, from the kit's LEF (A)
+    dict set rules via1_rating       0.29e-3
+    dict set rules via2_rating       0.48e-3
 
     # Rings
     dict set rules tap_width         0.50    ;# tap ring diffusion
@@ -44,6 +58,7 @@ namespace eval ::munvik::layout {
 
     variable script {}
     variable shapes {}
+    variable vias   {}
 }
 
 # ------------------------------------------------------------------------------
@@ -53,6 +68,11 @@ namespace eval ::munvik::layout {
 proc ::munvik::layout::rule {name} {
     variable rules
     return [nm [dict get $rules $name]]
+}
+
+proc ::munvik::layout::rule_triple {name} {
+    variable rules
+    lmap value [dict get $rules $name] {nm $value}
 }
 
 proc ::munvik::layout::nm {um} {
@@ -70,6 +90,7 @@ proc ::munvik::layout::um {nm} {
 proc ::munvik::layout::reset {} {
     variable script {}
     variable shapes {}
+    variable vias   {}
 }
 
 proc ::munvik::layout::paint {layer x1 y1 x2 y2} {
@@ -86,6 +107,14 @@ proc ::munvik::layout::paint {layer x1 y1 x2 y2} {
     lappend script "box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um"
     lappend script "paint $layer"
     lappend shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Keeps each via box with its net and the current it carries, so that its
+# cuts can be counted against the current in the written GDS.
+proc ::munvik::layout::record_via {layer net current x1 y1 x2 y2} {
+    variable vias
+    lappend vias [list $layer $net $current \
+                      [lmap value [list $x1 $y1 $x2 $y2] {um $value}]]
 }
 
 proc ::munvik::layout::label {text layer x1 y1 x2 y2} {
@@ -132,24 +161,23 @@ proc ::munvik::layout::finger_row {model width length fingers y} {
         set centre [expr {$i * $pitch + $sd / 2}]
         paint $contact [expr {$centre - $half}] $bottom \
             [expr {$centre + $half}] $top
-        strip_metal $centre $bottom $top
+        paint li [expr {$centre - $half}] [expr {$bottom - [rule li_contact_end]}] \
+            [expr {$centre + $half}] [expr {$top + [rule li_contact_end]}]
         lappend strips $centre
     }
     return [dict create strips $strips gates $gates length $total \
                 y $y height $height gate $gate]
 }
 
-# Li, mcon and metal1 over one source or drain contact.
-proc ::munvik::layout::strip_metal {centre bottom top} {
+# Mcon and metal1 over one strip, from y1 up to the top of its contact.
+proc ::munvik::layout::strip_metal {centre y1 top} {
     set half       [expr {[rule contact] / 2}]
-    set li_end     [rule li_contact_end]
     set metal_half [expr {[rule m1_width] / 2}]
     set metal_end  [rule m1_mcon_end]
 
-    paint li [expr {$centre - $half}] [expr {$bottom - $li_end}] \
-        [expr {$centre + $half}] [expr {$top + $li_end}]
-    paint mcon [expr {$centre - $half}] $bottom [expr {$centre + $half}] $top
-    paint metal1 [expr {$centre - $metal_half}] [expr {$bottom - $metal_end}] \
+    paint mcon [expr {$centre - $half}] [expr {$y1 + $metal_end}] \
+        [expr {$centre + $half}] $top
+    paint metal1 [expr {$centre - $metal_half}] $y1 \
         [expr {$centre + $metal_half}] [expr {$top + $metal_end}]
 }
 

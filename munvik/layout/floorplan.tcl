@@ -3,19 +3,23 @@
 # ==============================================================================
 
 namespace eval ::munvik::layout {
+    # Spines run innermost first on each side. Drain tracks are listed top
+    # down, and the first two swap from row to row.
     variable plans {
         input_pair {
             kind    pmos_pair
             sides   {inp top  inn bottom}
-            left    {inp inn}
-            right   {fold_p fold_n tail}
+            left    {tail fold_n inp}
+            right   {tail fold_p inn}
+            tracks  {fold_p fold_n}
             rings   {{ntap tail} {ptap vss}}
         }
         sink_mirror {
             kind    nmos_group
             sides   {vbn top}
-            left    {vbn}
-            right   {fold_p fold_n reference vss}
+            left    {vss fold_n vbn}
+            right   {vss fold_p reference}
+            tracks  {fold_p fold_n reference}
             rings   {{ptap vss}}
         }
     }
@@ -53,6 +57,11 @@ proc ::munvik::layout::draw {description} {
     set channel [rule channel]
     set pitch   [expr {$height + 2 * $channel + [rule row_gap]}]
     set count   [llength $rows]
+    set source  [common_source $description]
+    if {[dict get $description dummies net] ne $source} {
+        error "$cell dummies must sit on the source net $source"
+    }
+    set currents [finger_currents $description]
 
     # Rows, top row first
     set placed {}
@@ -70,21 +79,22 @@ proc ::munvik::layout::draw {description} {
     # Routing
     set spines [plan_spines [dict get $plan left] [dict get $plan right] \
                     0 $longest]
-    # Gate sides swap from row to row, so each gate net meets both
-    # neighbours alike
+    # Every other row is flipped, so that two rows face each other with
+    # their source rails and each gate side meets a drain edge in one row and
+    # a source edge in the next. The first two tracks swap from row to row.
     set sides [dict get $plan sides]
+    set order [dict get $plan tracks]
+    set flipped 0
     foreach row $rows row_placed $placed {
         gate_rails $row $row_placed $sides $spines
-        strip_rails $row $row_placed $spines
-        set sides [dict map {net side} $sides {
-            expr {$side eq "top" ? "bottom" : "top"}
-        }]
+        row_rails $row $row_placed $spines $order $source $currents $flipped
+        set order [lreplace $order 0 1 [lindex $order 1] [lindex $order 0]]
+        set flipped [expr {!$flipped}]
     }
 
     # Rings, inner first
-    set spans [dict values $spines]
-    set x1 [min 0 {*}[lmap span $spans {lindex $span 0}]]
-    set x2 [max $longest {*}[lmap span $spans {lindex $span 1}]]
+    set x1 [min 0 {*}[lmap spine $spines {lindex $spine 2}]]
+    set x2 [max $longest {*}[lmap spine $spines {lindex $spine 3}]]
     set clear [rule ring_clearance]
     set box [list [expr {$x1 - $clear}] [expr {0 - $clear}] \
                  [expr {$x2 + $clear}] \
@@ -123,13 +133,13 @@ proc ::munvik::layout::draw {description} {
     # Straps and labels
     foreach drawn $rings {
         lassign $drawn type net outer
-        if {[dict exists $spines $net]} {
-            ring_strap $outer $spines $net
+        foreach spine [lsearch -all -inline -index 0 $spines $net] {
+            ring_strap $outer $spine
         }
     }
     foreach port [dict get $description ports] {
-        if {[dict exists $spines $port]} {
-            lassign [dict get $spines $port] sx1 sx2
+        if {[lsearch -index 0 $spines $port] >= 0} {
+            lassign [spine_of $spines $port] - - sx1 sx2
             label $port metal3 $sx1 [expr {$edge_y2 - [nm 1.0]}] $sx2 $edge_y2
             continue
         }
@@ -147,9 +157,24 @@ proc ::munvik::layout::draw {description} {
         }
     }
 
+    variable vias
     return [dict create cell $cell kind [dict get $plan kind] \
-                devices_box $devices_box \
-                source [common_source $description]]
+                devices_box $devices_box source $source vias $vias]
+}
+
+# Current of one finger of each device, from the size file's drain current.
+proc ::munvik::layout::finger_currents {description} {
+    set currents [dict create]
+    foreach device [dict get $description devices] {
+        set name [dict get $device name]
+        if {[dict get $device current] eq ""} {
+            error "[dict get $description name] $name has no current, and\
+                   its vias are sized from it"
+        }
+        dict set currents $name \
+            [expr {double([dict get $device current]) / [dict get $device fingers]}]
+    }
+    return $currents
 }
 
 proc ::munvik::layout::grow {box margin} {

@@ -45,9 +45,10 @@ proc ::munvik::layout::ring_sides {layer x1 y1 x2 y2 width} {
         [expr {$y2 - $width}]
 }
 
-# Ties a ring's bottom side to the metal3 spine that crosses it.
-proc ::munvik::layout::ring_strap {ring spines net} {
+# Ties a ring's bottom side to a metal3 spine that crosses it.
+proc ::munvik::layout::ring_strap {ring spine} {
     lassign $ring x1 y1 x2 y2
     set width [rule tap_width]
-    via_stack metal1 [spine_centre $spines $net] $y1 [expr {$y1 + $width}]
+    via_stack metal1 [spine_centre $spine] $y1 [expr {$y1 + $width}] \
+        [lindex $spine 0] 0
 }

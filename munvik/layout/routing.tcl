@@ -1,9 +1,10 @@
 # ==============================================================================
-#  routing.tcl   Gate rails, strip rails, spines and via stacks
+#  routing.tcl   Gate rails, drain tracks, source buses and spines
 # ==============================================================================
-# Strip nets run on metal2 rails over the diffusion, gate nets on li and
-# metal1 rails in the channels, and every net ends on one metal3 spine beside
-# the array.
+# Drain nets run on metal2 tracks in the upper band of each row, and the
+# source on a metal2 rail under a metal3 bus in the lower band, a wide gap
+# apart. Gate nets run on li and metal1 rails in the channels. Every net ends
+# on a metal3 spine beside the array, the source on one at each side.
 
 namespace eval ::munvik::layout {}
 
@@ -109,10 +110,11 @@ proc ::munvik::layout::gate_rail {net side runs spines} {
         set metal_y2 [expr {$mcon_y2 + [nm 0.06]}]
         set metal_y1 [expr {$metal_y2 - $height}]
     }
-    set reach [spine_reach $spines $net [expr {$x1 - [nm 0.06]}] \
+    set spine [spine_of $spines $net]
+    set reach [spine_reach $spine [expr {$x1 - [nm 0.06]}] \
                    [expr {$x2 + [nm 0.06]}]]
     paint metal1 [lindex $reach 0] $metal_y1 [lindex $reach 1] $metal_y2
-    via_stack metal1 [spine_centre $spines $net] $metal_y1 $metal_y2
+    via_stack metal1 [spine_centre $spine] $metal_y1 $metal_y2 $net 0
 }
 
 proc ::munvik::layout::dummy_link {box strip placed} {
@@ -128,111 +130,239 @@ proc ::munvik::layout::dummy_link {box strip placed} {
 }
 
 # ------------------------------------------------------------------------------
-#  Strip rails
+#  Row bands
 # ------------------------------------------------------------------------------
-# One metal2 rail for each net of the row's strips, stacked over the
-# diffusion. Each strip meets its own rail through via1.
+# Track t counts in from the drain edge of the diffusion, which is the top
+# edge of a row and the bottom edge of a flipped one. The source rail fills
+# the rest, a source gap past the last track, so that drain and source metal
+# meet only where strips cross.
 
-proc ::munvik::layout::strip_rails {row placed spines} {
-    set strips [dict get $placed strips]
-    set nets   [dict get $row strips]
+proc ::munvik::layout::row_bands {placed tracks flipped} {
+    set bottom [dict get $placed y]
+    set top    [expr {$bottom + [dict get $placed height]}]
+    set height [rule track_height]
+    set pitch  [expr {$height + [rule track_space]}]
+    set margin [rule rail_margin]
 
-    set order {}
-    foreach net $nets {
-        if {$net ni $order} {
-            lappend order $net
+    set bands {}
+    for {set t 0} {$t < $tracks} {incr t} {
+        set inset [expr {$margin + $t * $pitch}]
+        if {$flipped} {
+            set y1 [expr {$bottom + $inset}]
+            lappend bands [list $y1 [expr {$y1 + $height}]]
+        } else {
+            set y2 [expr {$top - $inset}]
+            lappend bands [list [expr {$y2 - $height}] $y2]
         }
     }
-    set count  [llength $order]
-    set margin [rule rail_margin]
-    set space  [rule rail_space]
-    set usable [expr {[dict get $placed height] - 2 * $margin \
-                          - ($count - 1) * $space}]
-    set height [expr {$usable / $count / 10 * 10}]
-    if {$height < [nm 0.40]} {
-        error "[llength $order] rails do not fit a [um [dict get $placed height]] um row"
+    if {$flipped} {
+        set source [list [expr {[lindex $bands end 1] + [rule source_gap]}] \
+                        [expr {$top - $margin}]]
+    } else {
+        set source [list [expr {$bottom + $margin}] \
+                        [expr {[lindex $bands end 0] - [rule source_gap]}]]
     }
+    if {[lindex $source 1] - [lindex $source 0] < [rule source_least]} {
+        error "$tracks drain tracks leave no source rail in a\
+               [um [dict get $placed height]] um row"
+    }
+    dict create tracks $bands source $source
+}
 
-    set y [expr {[dict get $placed y] + $margin}]
-    set via [expr {[rule via1_width] / 2}]
-    set strip_via [expr {[rule strip_via_width] / 2}]
-    foreach net $order {
-        set y2 [expr {$y + $height}]
-        set xs {}
-        foreach strip $strips strip_net $nets {
-            if {$strip_net eq $net} {
-                lappend xs $strip
-                paint via1 [expr {$strip - $strip_via}] [expr {$y + [nm 0.05]}] \
-                    [expr {$strip + $strip_via}] [expr {$y2 - [nm 0.05]}]
+# Current through each strip: the fingers on both sides of it.
+proc ::munvik::layout::strip_currents {row currents} {
+    set fingers [dict get $row fingers]
+    set result {}
+    for {set i 0} {$i <= [llength $fingers]} {incr i} {
+        set sum 0.0
+        foreach k [list [expr {$i - 1}] $i] {
+            if {$k >= 0 && $k < [llength $fingers]} {
+                set name [lindex $fingers $k]
+                if {$name ne "dummy"} {
+                    set sum [expr {$sum + [dict get $currents $name]}]
+                }
             }
         }
-        set x1 [expr {[lindex $xs 0] - $via}]
-        set x2 [expr {[lindex $xs end] + $via}]
-        set reach [spine_reach $spines $net $x1 $x2]
-        paint metal2 [lindex $reach 0] $y [lindex $reach 1] $y2
-        via_stack metal2 [spine_centre $spines $net] $y $y2
-        set y [expr {$y2 + $space}]
+        lappend result $sum
     }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+#  Drain tracks and source bus
+# ------------------------------------------------------------------------------
+# Drain strips carry metal1 only at their own track, and li alone beyond
+# it, which keeps the drain's metal away from the source strips. A track ends
+# at the last strip of its net. Source strips carry metal1 over the
+# whole diffusion and lift to the bus through via1 and via2 at every strip.
+
+proc ::munvik::layout::row_rails {row placed spines order source currents
+                                  flipped} {
+    set strips  [dict get $placed strips]
+    set nets    [dict get $row strips]
+    set flows   [strip_currents $row $currents]
+    set bands   [row_bands $placed [llength $order] $flipped]
+    set top     [expr {[dict get $placed y] + [dict get $placed height] \
+                           - [rule diff_contact_end]}]
+    set bottom  [expr {[dict get $placed y] + [rule diff_contact_end]}]
+    set strip_via [expr {[rule strip_via_width] / 2}]
+    set stitch    [expr {[rule via2_width] / 2}]
+    set inset     [nm 0.05]
+
+    # Drain tracks
+    foreach net $order band [dict get $bands tracks] {
+        lassign $band y1 y2
+        set xs {}
+        set total 0.0
+        foreach x $strips strip_net $nets flow $flows {
+            if {$strip_net ne $net} {
+                continue
+            }
+            lappend xs $x
+            set total [expr {$total + $flow}]
+            strip_metal $x $y1 [expr {$y2 - [rule m1_mcon_end]}]
+            set via [list [expr {$x - $strip_via}] [expr {$y1 + $inset}] \
+                         [expr {$x + $strip_via}] [expr {$y2 - $inset}]]
+            paint via1 {*}$via
+            record_via via1 $net $flow {*}$via
+        }
+        if {![llength $xs]} {
+            continue
+        }
+        set spine [spine_of $spines $net]
+        set reach [spine_reach $spine [expr {[lindex $xs 0] - $strip_via}] \
+                       [expr {[lindex $xs end] + $strip_via}]]
+        paint metal2 [lindex $reach 0] $y1 [lindex $reach 1] $y2
+        via_stack metal2 [spine_centre $spine] $y1 $y2 $net $total
+    }
+
+    # Source rail, stitched to its bus at every strip
+    lassign [dict get $bands source] y1 y2
+    foreach x $strips strip_net $nets flow $flows {
+        if {$strip_net ni $order && $strip_net ne $source} {
+            error "strip net $strip_net has no drain track"
+        }
+        if {$strip_net ne $source} {
+            continue
+        }
+        strip_metal $x [expr {$bottom - [rule m1_mcon_end]}] $top
+        set via [list [expr {$x - $strip_via}] [expr {$y1 + $inset}] \
+                     [expr {$x + $strip_via}] [expr {$y2 - $inset}]]
+        paint via1 {*}$via
+        record_via via1 $source $flow {*}$via
+        set via [list [expr {$x - $stitch}] [expr {$y1 + $inset}] \
+                     [expr {$x + $stitch}] [expr {$y2 - $inset}]]
+        paint via2 {*}$via
+        record_via via2 $source $flow {*}$via
+    }
+    set ends [lsearch -all -inline -index 0 $spines $source]
+    if {[llength $ends] != 2} {
+        error "source net $source needs a spine at each side"
+    }
+    set x1 [min {*}[lmap spine $ends {lindex $spine 2}]]
+    set x2 [max {*}[lmap spine $ends {lindex $spine 3}]]
+    paint metal2 $x1 $y1 $x2 $y2
+    paint metal3 $x1 $y1 $x2 $y2
 }
 
 # ------------------------------------------------------------------------------
 #  Spines and via stacks
 # ------------------------------------------------------------------------------
-# Spines are a dict from net to x span. Their height is painted last, once
-# the rings are known.
+# A spine is a list of net, side, x1 and x2, innermost first on each side.
+# Its height is painted last, once the rings are known.
 
 proc ::munvik::layout::plan_spines {left right array_x1 array_x2} {
     set width [rule spine_width]
     set pitch [expr {$width + [rule spine_space]}]
     set clear [rule spine_clearance]
-    set spines [dict create]
+    set spines {}
     set index 0
     foreach net $left {
         set x2 [expr {$array_x1 - $clear - $index * $pitch}]
-        dict set spines $net [list [expr {$x2 - $width}] $x2]
+        lappend spines [list $net left [expr {$x2 - $width}] $x2]
         incr index
     }
     set index 0
     foreach net $right {
         set x1 [expr {$array_x2 + $clear + $index * $pitch}]
-        dict set spines $net [list $x1 [expr {$x1 + $width}]]
+        lappend spines [list $net right $x1 [expr {$x1 + $width}]]
         incr index
     }
     return $spines
 }
 
-proc ::munvik::layout::spine_centre {spines net} {
-    if {![dict exists $spines $net]} {
+# The one spine of a net, or the left one of a source net.
+proc ::munvik::layout::spine_of {spines net} {
+    set index [lsearch -index 0 $spines $net]
+    if {$index < 0} {
         error "net $net has no spine"
     }
-    lassign [dict get $spines $net] x1 x2
+    return [lindex $spines $index]
+}
+
+proc ::munvik::layout::spine_centre {spine} {
+    lassign $spine - - x1 x2
     return [expr {($x1 + $x2) / 2}]
 }
 
-proc ::munvik::layout::spine_reach {spines net x1 x2} {
-    set centre [spine_centre $spines $net]
-    set half   [expr {[rule via2_width] / 2 + [nm 0.05]}]
+proc ::munvik::layout::spine_reach {spine x1 x2} {
+    set centre [spine_centre $spine]
+    set half   [expr {[rule spine_width] / 2}]
     return [list [expr {min($x1, $centre - $half)}] \
                  [expr {max($x2, $centre + $half)}]]
 }
 
-# Drops from a metal1 or metal2 rail at y1..y2 to the metal3 spine at x.
-proc ::munvik::layout::via_stack {layer x y1 y2} {
-    set half2 [expr {[rule via2_width] / 2}]
+# Via cuts along a box side of the given length, as Magic's squares-grid
+# output places them: border, cut and space from the rule dict.
+proc ::munvik::layout::cuts_along {layer length} {
+    lassign [rule_triple ${layer}_cut] border cut space
+    return [expr {max(0, ($length - 2 * $border + $space) / ($cut + $space))}]
+}
+
+# Least cuts for a current, a third of the kit's rating on each.
+proc ::munvik::layout::cuts_needed {layer current} {
+    variable rules
+    set limit [expr {[dict get $rules ${layer}_rating] / 3.0}]
+    return [expr {max(1, int(ceil($current / $limit - 1e-9)))}]
+}
+
+# Drops from a metal1 or metal2 rail at y1..y2 to the metal3 spine at x. The
+# via2 box grows along the spine's width to hold the cuts that the net's
+# current needs, and fails where the spine cannot hold them.
+proc ::munvik::layout::via_stack {layer x y1 y2 net current} {
     set inner_y1 [expr {$y1 + [nm 0.05]}]
     set inner_y2 [expr {$y2 - [nm 0.05]}]
+    set height   [expr {$inner_y2 - $inner_y1}]
+    set rows     [cuts_along via2 $height]
+    set needed   [cuts_needed via2 $current]
+    lassign [rule_triple via2_cut] border cut space
+    set columns  [expr {max(1, int(ceil(double($needed) / max($rows, 1))))}]
+    set width    [expr {max([rule via2_width], \
+                            2 * $border + $columns * $cut \
+                                + ($columns - 1) * $space)}]
+    set room     [expr {[rule spine_width] - 2 * [rule via2_metal3_end]}]
+    if {$rows < 1 || $width > $room} {
+        error "net $net needs $needed via2 cuts for [format %.1f \
+               [expr {$current * 1e6}]] uA, more than a spine holds"
+    }
+    set half2 [expr {$width / 2 / 5 * 5}]
     if {$layer eq "metal1"} {
         set half1 [expr {[rule via1_width] / 2}]
-        paint via1 [expr {$x - $half1}] $inner_y1 [expr {$x + $half1}] $inner_y2
+        set via [list [expr {$x - $half1}] $inner_y1 [expr {$x + $half1}] \
+                     $inner_y2]
+        paint via1 {*}$via
+        record_via via1 $net $current {*}$via
         paint metal2 [expr {$x - $half2 - [nm 0.05]}] $y1 \
             [expr {$x + $half2 + [nm 0.05]}] $y2
     }
-    paint via2 [expr {$x - $half2}] $inner_y1 [expr {$x + $half2}] $inner_y2
+    set via [list [expr {$x - $half2}] $inner_y1 [expr {$x + $half2}] $inner_y2]
+    paint via2 {*}$via
+    record_via via2 $net $current {*}$via
 }
 
 proc ::munvik::layout::paint_spines {spines y1 y2} {
-    dict for {net span} $spines {
-        lassign $span x1 x2
+    foreach spine $spines {
+        lassign $spine net side x1 x2
         paint metal3 $x1 $y1 $x2 $y2
     }
 }

@@ -396,6 +396,31 @@ proc ::spice::deck {title subckt cell ports biases probes} {
     return "[join $lines \n]\n"
 }
 
+# A deck that drives one port with a 1 V AC source at 1 MHz, every port held
+# at its bias, and prints the port's capacitance as 'c_PORT = VALUE' in F.
+proc ::spice::capacitance_deck {title subckt cell ports biases port} {
+    variable corner
+    if {$port ni $ports} {
+        error "deck $title drives $port, which is not a port"
+    }
+    set lines [list "* $title" ".lib \"[library]\" $corner" ".temp 27" "" $subckt ""]
+    lappend lines "Xcell $ports $cell"
+    foreach name $ports {
+        if {![dict exists $biases $name]} {
+            error "deck $title sets no bias on port $name"
+        }
+        set line "V$name $name 0 [dict get $biases $name]"
+        if {$name eq $port} {
+            append line " ac 1"
+        }
+        lappend lines $line
+    }
+    lappend lines "" .control "set num_threads=1" "ac lin 1 1meg 1meg" \
+        "let c_$port = -imag(i(v$port)) / (2 * pi * 1e6)" "print c_$port" \
+        .endc .end
+    return "[join $lines \n]\n"
+}
+
 # ------------------------------------------------------------------------------
 #  ngspice runs
 # ------------------------------------------------------------------------------
@@ -437,9 +462,10 @@ proc ::spice::start {folder mode text} {
     return [dict create folder $folder mode $mode channel $channel]
 }
 
-# Waits for a run, keeps its log, and returns the probed currents as a dict.
-# Any error line, a wrong mode, a missing or doubled value fails the run.
-proc ::spice::finish {run probes} {
+# Waits for a run, keeps its log, and returns its printed values as a dict
+# from key to value. Any error line, a wrong mode, a missing or doubled value
+# fails the run.
+proc ::spice::finish {run printed} {
     variable failures
     variable modes
     set folder  [dict get $run folder]
@@ -478,22 +504,23 @@ proc ::spice::finish {run probes} {
         lappend problems "the log lacks the note of the $mode mode"
     }
 
-    # one value per probe
+    # one value per printed name
     set values [dict create]
-    foreach probe $probes {
-        set pattern "^i\\(v[string tolower $probe]\\)\\s*=\\s*(\\S+)\\s*$"
+    dict for {key name} $printed {
+        set quoted  [regsub -all {[][()\\.*+?^$|{}]} [string tolower $name] {\\&}]
+        set pattern "^${quoted}\\s*=\\s*(\\S+)\\s*$"
         set found [regexp -all -inline -line -nocase $pattern $log]
         if {[llength $found] != 2} {
             lappend problems "printed [expr {[llength $found] / 2}] values\
-                              of i(v$probe), not 1"
+                              of $name, not 1"
             continue
         }
         set value [lindex $found 1]
         if {![string is double -strict $value]} {
-            lappend problems "i(v$probe) = $value is not a number"
+            lappend problems "$name = $value is not a number"
             continue
         }
-        dict set values $probe $value
+        dict set values $key $value
     }
 
     if {[llength $problems]} {
@@ -504,7 +531,9 @@ proc ::spice::finish {run probes} {
 }
 
 # Runs decks side by side. Each entry of runs is a dict of folder, mode, text
-# and probes; the result maps each folder to its currents or its error.
+# and either probes (ports whose source current the deck prints) or printed
+# (a dict from key to printed name); the result maps each folder to its
+# values or its error.
 proc ::spice::run_all {runs} {
     set started {}
     foreach run $runs {
@@ -521,7 +550,15 @@ proc ::spice::run_all {runs} {
         lassign $entry run state outcome
         set folder [dict get $run folder]
         if {$state eq "ok"} {
-            set state [catch {finish $outcome [dict get $run probes]} outcome]
+            if {[dict exists $run printed]} {
+                set printed [dict get $run printed]
+            } else {
+                set printed [dict create]
+                foreach probe [dict get $run probes] {
+                    dict set printed $probe "i(v$probe)"
+                }
+            }
+            set state [catch {finish $outcome $printed} outcome]
             set state [expr {$state ? "error" : "ok"}]
         }
         dict set results $folder [list $state $outcome]

@@ -23,7 +23,7 @@ clone.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | writes the schematics, netlists and layouts of every cell into `build/` |
-| `make test` | runs the own test suite (`tests/all.tcl`), the guard-ring check on every built cell (`make check`), then `signoff run signoff/folded_cascode.toml` whole |
+| `make test` | runs the test suite (`tests/all.tcl`), the guard-ring check on every built cell (`make check`), then `signoff run signoff/folded_cascode.toml` whole |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands
 with an empty HOME and prints the open items of `signoff/pending`.
@@ -34,7 +34,7 @@ The command line behind the Makefile is `bin/munvik`.
 |------------|--------|
 | `munvik schematic --sizing FILE --out DIR` | xschem `CELL.sch` and `CELL.sym` |
 | `munvik netlist --views DIR --out DIR` | `CELL.spice`, netlisted by xschem in batch |
-| `munvik layout --sizing FILE --out DIR` | Magic script `CELL.tcl`, then `CELL.mag`, `CELL.gds` and the group record `CELL.groups` |
+| `munvik layout --sizing FILE --out DIR` | Magic script `CELL.tcl`, then `CELL.mag`, `CELL.gds`, the group record `CELL.groups` and the via record `CELL.vias` |
 | `munvik check guard_rings --gds FILE --groups FILE` | one line per guard ring and a last line PASS or FAIL |
 
 ## 2. Tools
@@ -73,29 +73,59 @@ are listed in subcircuit order.
 | | `reference` | drain of the reference, held at the sinks' drain voltage by the bias cell's low-voltage cascode |
 | | `vss` | sources, substrate and p-tap ring |
 
-## 4. State
+## 4. Layout
+
+Every device is drawn as fingers of 5 um, and the schematic repeats that
+finger (`W=5 nf=1` with `mult`) so that it simulates like the extracted
+layout. A unit is two fingers around a shared drain, and neighbouring units
+share their source. Each row ends in a dummy finger at both sides, and the
+dummies sit on the cell's source net.
+
+The input pair is a common centroid of ABBA and BAAB rows in turn, two rows
+for the provisional sizes, on its own n-well tied to the common source through
+an n-tap ring, inside a p-tap ring. The sink mirror fills a checkerboard of
+sink units, four rows for the provisional sizes, so that every row and every
+column holds as many units of one sink as of the other. The reference (two
+units, 4 fingers) and two dummy units take the middle of the two inner rows,
+in pairs mirrored through the centre of the array, so that both sinks and the
+reference share one centroid in x and in y. The size file may set a cell's
+row count (`rows`), which must be even.
+
+Each row carries its drain nets on metal2 tracks along one edge of the
+diffusion and its source on a metal2 rail under a metal3 bus along the other,
+0.8 um apart. Every other row is flipped, so that two rows face each other
+with their source buses. Drain strips carry metal1 only where they meet their
+own track, and a track ends at the last strip of its net. The source bus joins
+a metal3 spine at each side of the array, the drain and gate nets end on
+spines of their own, and every port is labelled at the top of its spine.
+
+Via boxes are sized from the drain currents that the size file gives for each
+device. No cut may carry more than a third of the average current that the
+kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`, `DCCURRENTDENSITY
+AVERAGE` at 90 C) allows it. The limits that result are given below.
+
+| cut | rating at 90 C | largest current a cut |
+|-----|----------------|-----------------------|
+| via1 | 0.29 mA | 96.7 uA |
+| via2 | 0.48 mA | 160 uA |
+
+`CELL.vias` lists each via box with its net and current, and a test counts
+the cuts of every box in the written GDS.
+
+## 5. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
 
 | part | state |
 |------|-------|
-| cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC and LVS clean in sign-off |
+| cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC, LVS and RC extraction clean in sign-off |
 | sizes | the first-guess core of a provisional size file, `tests/cases/provisional_sizing.tcl` |
 | guard-ring check | `munvik check guard_rings`, with its tests |
-| planted faults | layout spacing cut, deleted guard ring around the pair, and the project's own fault of guard rings left unstrapped |
+| planted faults | layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, sizing, benches, whole OTA, hand-over views | not built yet |
 
-The input pair is drawn as a common centroid in two rows (ABBA over BAAB) with
-a dummy finger at each row end, on its own n-well tied to the common source
-through an n-tap ring, inside a p-tap ring. The sink mirror interdigitates the
-two folding sinks in two rows, with the reference in the middle of the top row
-over a dummy unit, so that sinks and reference share one centroid. Each row
-ends in dummies, and a p-tap ring holds the group. Every device is drawn as fingers of 5 um, and the
-schematic repeats that finger (`W=5 nf=1` with `mult`) so that it simulates
-like the extracted layout.
-
-## 5. CI time
+## 6. CI time
 
 The table below gives the time of `bash .ci/run` on a clean clone of commit
 0b9c512 with an empty HOME. These runs hold no bench yet, so they are the
