@@ -23,7 +23,7 @@ Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
 named beside it where one exists. The only figures from a run are those of
-section 4, and each names its run.
+sections 4 and 5, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ section 4, and each names its run.
    * - Part
      - State in this change
    * - input_pair and sink_mirror
-     - xschem schematic, Magic layout, and sign-off DRC, LVS and extraction
-       of each cell
+     - xschem schematic, Magic layout drawn for RC extraction, and sign-off
+       DRC, LVS and RC extraction of each cell
    * - Guard-ring check
      - The check, with tests that delete each ring in turn and a test that
        removes only the strap of a ring
@@ -228,7 +228,7 @@ while the others were being checked.
        and the prediction check with a device of many fingers
      - Comparison built in this change. Prediction check not built yet
        (``munvik:prediction:*``). Finger tables not built yet
-       (``munvik:tables:*``). See section 4 for what the comparison found
+       (``munvik:tables:*``). See section 5 for what the comparison found
 
 3. Second review
 ================
@@ -286,15 +286,126 @@ the letter S to keep them apart from the first review's findings.
      - Tests of both equations against a simulated Miller OTA
      - Not built yet (``munvik:equations:*``)
 
-4. Finger model in ngspice
+4. Third review
+===============
+
+The third review ran the first two cells with wire resistance extracted and
+found the three faults listed in the table below that bear on the layout. They
+keep the numbers of the review's own list, whose other findings bear on the
+tables, the sizing and CI and are taken up with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 28 8 24 14 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 17
+     - No wire resistance in sign-off
+     - With ``parasitics = "rc"`` the first sink mirror's sinks lost 4% of
+       their current and the reference 5% against the schematic, through the
+       resistance of a metal2 source rail 1.1 um high, and no bench saw it.
+     - High
+     - The locked limits extract RC. Each row's source rides a metal2 rail
+       under a metal3 bus that joins a 2 um metal3 spine at each side, and
+       via cuts are counted against a third of the kit's rating.
+     - ``extracted-*`` current tests on the RC netlists, and the via-cut
+       tests of ``tests/layout.test``
+     - Built in this change
+   * - 21
+     - Reference off the sinks' centroid
+     - The first reference was one unit in the top row, 3.9 um off the sinks'
+       centroid in y and on a narrower rail, so the RC-extracted ratio was
+       30.38 instead of 30.
+     - Medium
+     - The reference takes two units in the two inner rows, mirrored through
+       the array's centre with two dummy units, so that sinks and reference
+       share one centroid in x and in y.
+     - ``layout-sink-centroid`` from Magic's extraction, and the
+       ``extracted-sink_mirror-ratio-*`` tests
+     - Built in this change. The size from a ratio-error budget waits for
+       the mismatch table (``munvik:sizing:*``)
+   * - 23
+     - Reference size against the supply row
+     - A reference runs at its mirror's current density, so a 4-finger
+       reference at a gm/ID of 7 and L = 1 um draws 172 uA.
+     - High
+     - The sizing sizes each reference from a ratio-error budget and counts
+       every bias branch in the supply prediction. The provisional sizes keep
+       a 4-finger reference at the sinks' density, 17.7 uA at the extracted
+       tests' bias.
+     - The supply_current row and the sizing report's branch currents
+     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+
+The table below gives the figures of the run ``tclsh tests/extracted.test`` on
+the provisional sizes, with the RC netlists that ``signoff extract`` writes.
+Currents are taken with the pair's tail at 1.05 V and its inputs at 0.42 V,
+and with the sinks' gates at 0.65 V and every drain at 0.5 V. Capacitances
+come from an AC run at 1 MHz with every other port held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Limit
+   * - input_pair ``fold_p`` current
+     - 96.99 uA
+     - 96.62 uA (-0.38%)
+     - 2%
+   * - input_pair sides apart
+     - 0
+     - 0.002%
+     - 0.1%
+   * - input_pair ``fold_p``, ``fold_n`` load
+     - 187.9 fF
+     - 206.2 fF
+     - 40 fF of wiring
+   * - input_pair ``inp``, ``inn`` load apart
+     - 0
+     - 0.012%
+     - 0.5%
+   * - sink_mirror ``fold_p`` current
+     - 264.25 uA
+     - 262.43 uA (-0.69%)
+     - 2%
+   * - sink_mirror ``reference`` current
+     - 17.62 uA
+     - 17.51 uA (-0.62%)
+     - 2%
+   * - sink_mirror sinks apart
+     - 0
+     - 0.008%
+     - 0.1%
+   * - sink_mirror sink to reference ratio
+     - 15.000
+     - 14.989
+     - 0.5%
+   * - sink_mirror ``fold_p`` load
+     - 233.3 fF
+     - 268.4 fF
+     - 40 fF of wiring
+   * - sink_mirror ``fold_p``, ``fold_n`` load apart
+     - 0
+     - 0.37%
+     - 2%
+
+5. Finger model in ngspice
 ==========================
 
 The comparison of finding 13 runs the schematic and the extracted netlist of
 each cell at one bias, at tt and 27 C, once with the kit's ``.spiceinit`` and
 once without it. It also runs the schematic rewritten as one device of the
-total width with ``nf`` equal to the finger count. The table below gives the
-drain currents of the run ``tclsh tests/extracted.test`` on the provisional
-sizes (input pair with its tail at 1.05 V, sinks with their gates at 0.65 V).
+total width with ``nf`` equal to the finger count. The figures below are those
+of the run ``tclsh tests/extracted.test`` on the provisional sizes before wire
+resistance was extracted, when the extracted netlist held capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +430,9 @@ sizes (input pair with its tail at 1.05 V, sinks with their gates at 0.65 V).
      - 0.00%
      - 4.7%
 
-The finger form agrees with the extracted netlist within 0.13% in both modes.
+The finger form agreed with the extracted netlist within 0.13% in both modes.
 The kit's ``.spiceinit`` sets ``ngbehavior=hsa``, under which ngspice splits a
 device with ``nf`` into its fingers, so the total-width form then draws the
 same current. Sign-off simulates in that mode. The 55% of finding 13 holds
 only for ngspice without that setting, and the schematic keeps the finger
 form because it matches the extracted devices one for one in either mode.
-

@@ -39,6 +39,7 @@ namespace eval ::munvik::layout {
     dict set rules via2_width        0.40    ;# via2 box side
     dict set rules via2_metal3_end   0.065   ;# metal3 past via2
     dict set rules spine_width       0.60    ;# metal3 spine
+    dict set rules source_spine_width 2.00   ;# metal3 source spine
     dict set rules spine_space       1.40
     dict set rules spine_clearance   0.80    ;# array to first spine
 

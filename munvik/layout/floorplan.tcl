@@ -78,7 +78,7 @@ proc ::munvik::layout::draw {description} {
 
     # Routing
     set spines [plan_spines [dict get $plan left] [dict get $plan right] \
-                    0 $longest]
+                    0 $longest $source]
     # Every other row is flipped, so that two rows face each other with
     # their source rails and each gate side meets a drain edge in one row and
     # a source edge in the next. The first two tracks swap from row to row.

@@ -49,6 +49,5 @@ proc ::munvik::layout::ring_sides {layer x1 y1 x2 y2 width} {
 proc ::munvik::layout::ring_strap {ring spine} {
     lassign $ring x1 y1 x2 y2
     set width [rule tap_width]
-    via_stack metal1 [spine_centre $spine] $y1 [expr {$y1 + $width}] \
-        [lindex $spine 0] 0
+    via_stack metal1 $spine $y1 [expr {$y1 + $width}] [lindex $spine 0] 0
 }

@@ -114,7 +114,7 @@ proc ::munvik::layout::gate_rail {net side runs spines} {
     set reach [spine_reach $spine [expr {$x1 - [nm 0.06]}] \
                    [expr {$x2 + [nm 0.06]}]]
     paint metal1 [lindex $reach 0] $metal_y1 [lindex $reach 1] $metal_y2
-    via_stack metal1 [spine_centre $spine] $metal_y1 $metal_y2 $net 0
+    via_stack metal1 $spine $metal_y1 $metal_y2 $net 0
 }
 
 proc ::munvik::layout::dummy_link {box strip placed} {
@@ -233,7 +233,7 @@ proc ::munvik::layout::row_rails {row placed spines order source currents
         set reach [spine_reach $spine [expr {[lindex $xs 0] - $strip_via}] \
                        [expr {[lindex $xs end] + $strip_via}]]
         paint metal2 [lindex $reach 0] $y1 [lindex $reach 1] $y2
-        via_stack metal2 [spine_centre $spine] $y1 $y2 $net $total
+        via_stack metal2 $spine $y1 $y2 $net $total
     }
 
     # Source rail, stitched to its bus at every strip
@@ -271,24 +271,31 @@ proc ::munvik::layout::row_rails {row placed spines order source currents
 # A spine is a list of net, side, x1 and x2, innermost first on each side.
 # Its height is painted last, once the rings are known.
 
-proc ::munvik::layout::plan_spines {left right array_x1 array_x2} {
-    set width [rule spine_width]
-    set pitch [expr {$width + [rule spine_space]}]
+proc ::munvik::layout::plan_spines {left right array_x1 array_x2 source} {
+    set space [rule spine_space]
     set clear [rule spine_clearance]
     set spines {}
-    set index 0
+    set edge [expr {$array_x1 - $clear}]
     foreach net $left {
-        set x2 [expr {$array_x1 - $clear - $index * $pitch}]
-        lappend spines [list $net left [expr {$x2 - $width}] $x2]
-        incr index
+        set width [spine_width $net $source]
+        lappend spines [list $net left [expr {$edge - $width}] $edge]
+        set edge [expr {$edge - $width - $space}]
     }
-    set index 0
+    set edge [expr {$array_x2 + $clear}]
     foreach net $right {
-        set x1 [expr {$array_x2 + $clear + $index * $pitch}]
-        lappend spines [list $net right $x1 [expr {$x1 + $width}]]
-        incr index
+        set width [spine_width $net $source]
+        lappend spines [list $net right $edge [expr {$edge + $width}]]
+        set edge [expr {$edge + $width + $space}]
     }
     return $spines
+}
+
+# The source spines carry the whole cell current to the port at their top.
+proc ::munvik::layout::spine_width {net source} {
+    if {$net eq $source} {
+        return [rule source_spine_width]
+    }
+    return [rule spine_width]
 }
 
 # The one spine of a net, or the left one of a source net.
@@ -306,8 +313,9 @@ proc ::munvik::layout::spine_centre {spine} {
 }
 
 proc ::munvik::layout::spine_reach {spine x1 x2} {
+    lassign $spine - - spine_x1 spine_x2
     set centre [spine_centre $spine]
-    set half   [expr {[rule spine_width] / 2}]
+    set half   [expr {($spine_x2 - $spine_x1) / 2}]
     return [list [expr {min($x1, $centre - $half)}] \
                  [expr {max($x2, $centre + $half)}]]
 }
@@ -326,10 +334,12 @@ proc ::munvik::layout::cuts_needed {layer current} {
     return [expr {max(1, int(ceil($current / $limit - 1e-9)))}]
 }
 
-# Drops from a metal1 or metal2 rail at y1..y2 to the metal3 spine at x. The
-# via2 box grows along the spine's width to hold the cuts that the net's
-# current needs, and fails where the spine cannot hold them.
-proc ::munvik::layout::via_stack {layer x y1 y2 net current} {
+# Drops from a metal1 or metal2 rail at y1..y2 to a metal3 spine. The via2
+# box grows along the spine's width to hold the cuts that the net's current
+# needs, and fails where the spine cannot hold them.
+proc ::munvik::layout::via_stack {layer spine y1 y2 net current} {
+    lassign $spine - - spine_x1 spine_x2
+    set x [spine_centre $spine]
     set inner_y1 [expr {$y1 + [nm 0.05]}]
     set inner_y2 [expr {$y2 - [nm 0.05]}]
     set height   [expr {$inner_y2 - $inner_y1}]
@@ -340,7 +350,7 @@ proc ::munvik::layout::via_stack {layer x y1 y2 net current} {
     set width    [expr {max([rule via2_width], \
                             2 * $border + $columns * $cut \
                                 + ($columns - 1) * $space)}]
-    set room     [expr {[rule spine_width] - 2 * [rule via2_metal3_end]}]
+    set room     [expr {$spine_x2 - $spine_x1 - 2 * [rule via2_metal3_end]}]
     if {$rows < 1 || $width > $room} {
         error "net $net needs $needed via2 cuts for [format %.1f \
                [expr {$current * 1e6}]] uA, more than a spine holds"

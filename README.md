@@ -112,6 +112,11 @@ AVERAGE` at 90 C) allows it. The limits that result are given below.
 `CELL.vias` lists each via box with its net and current, and a test counts
 the cuts of every box in the written GDS.
 
+With the provisional sizes the input pair measures 73.65 by 21.25 um and the
+sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
+RC-extracted currents, loads and ratios stand beside the schematic's in
+"Munvik design review", section 4.
+
 ## 5. State
 
 The table below gives what is built. Everything else of the specification is
