@@ -464,6 +464,28 @@ test extracted-run-kit-mode {a divider's current is read in the kit mode} -body 
     expr {[dict get [run_case divider.cir kit {in}] in] == -5e-4}
 } -result 1
 
+# 1 pF to the held port b and 0.5 pF to ground give 1.5 pF on port a. A
+# swapped sign or a lost 2 pi would be far off.
+test extracted-run-capacitance {the AC deck reads 1.5 pF on a known load} -body {
+    set text [::spice::capacitance_deck "known load" \
+                  [::spice::subckt_text [case_path capacitors.spice]] pads \
+                  {a b} {a 0.3 b 0.6} a]
+    set folder [file join $::work cases capacitors]
+    set results [::spice::run_all [list [dict create folder $folder \
+        mode kit printed {a c_a} text $text]]]
+    lassign [dict get $results $folder] state value
+    if {$state ne "ok"} {
+        error $value
+    }
+    format %.4f [expr {[dict get $value a] * 1e12}]
+} -result 1.5000
+
+test extracted-run-capacitance-port {a driven port that is not a port fails} -body {
+    ::spice::capacitance_deck "known load" \
+        [::spice::subckt_text [case_path capacitors.spice]] pads {a b} \
+        {a 0.3 b 0.6} c
+} -returnCodes error -result {deck known load drives c, which is not a port}
+
 test extracted-run-error {a deck that ngspice rejects fails} -body {
     run_case nokit_deck.cir plain {in}
 } -returnCodes error -match glob -result {ngspice run in * failed (*}

@@ -459,6 +459,10 @@ test layout-width-limit {a width 15 % off passes and 15.1 % fails} -body {
     list [width_verdict 100.0 115.0] [width_verdict 100.0 84.9]
 } -result {within {0.151 past 0.15}}
 
+test layout-width-missing {a cell without its GDS has no width} -body {
+    cell_width $work nokit_cell
+} -returnCodes error -match glob -result {GDS file */nokit_cell.gds does not exist}
+
 test layout-cut-ratings {the kit's LEF gives a third of 0.29 and 0.48 mA} -body {
     dict map {layer rating} [cut_ratings $technology_lef] {
         format %.4f [expr {$rating / 3.0 * 1e3}]

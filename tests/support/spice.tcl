@@ -373,9 +373,9 @@ proc ::spice::subckt_text {path} {
     return [join $lines \n]
 }
 
-# An operating-point deck of one cell with a voltage source on every port.
-# It prints the current of each probed source as 'i(vNET) = VALUE'.
-proc ::spice::deck {title subckt cell ports biases probes} {
+# Title, models and the cell with a voltage source on every port, the driven
+# port carrying a 1 V AC source as well.
+proc ::spice::deck_head {title subckt cell ports biases {driven ""}} {
     variable corner
     set lines [list "* $title" ".lib \"[library]\" $corner" ".temp 27" "" $subckt ""]
     lappend lines "Xcell $ports $cell"
@@ -383,8 +383,19 @@ proc ::spice::deck {title subckt cell ports biases probes} {
         if {![dict exists $biases $port]} {
             error "deck $title sets no bias on port $port"
         }
-        lappend lines "V$port $port 0 [dict get $biases $port]"
+        set line "V$port $port 0 [dict get $biases $port]"
+        if {$port eq $driven} {
+            append line " ac 1"
+        }
+        lappend lines $line
     }
+    return $lines
+}
+
+# An operating-point deck that prints the current of each probed source as
+# 'i(vNET) = VALUE'.
+proc ::spice::deck {title subckt cell ports biases probes} {
+    set lines [deck_head $title $subckt $cell $ports $biases]
     lappend lines "" .control "set num_threads=1" op
     foreach probe $probes {
         if {$probe ni $ports} {
@@ -396,25 +407,13 @@ proc ::spice::deck {title subckt cell ports biases probes} {
     return "[join $lines \n]\n"
 }
 
-# A deck that drives one port with a 1 V AC source at 1 MHz, every port held
-# at its bias, and prints the port's capacitance as 'c_PORT = VALUE' in F.
+# A deck that drives one port at 1 MHz, every port held at its bias, and
+# prints the port's capacitance as 'c_PORT = VALUE' in F.
 proc ::spice::capacitance_deck {title subckt cell ports biases port} {
-    variable corner
     if {$port ni $ports} {
         error "deck $title drives $port, which is not a port"
     }
-    set lines [list "* $title" ".lib \"[library]\" $corner" ".temp 27" "" $subckt ""]
-    lappend lines "Xcell $ports $cell"
-    foreach name $ports {
-        if {![dict exists $biases $name]} {
-            error "deck $title sets no bias on port $name"
-        }
-        set line "V$name $name 0 [dict get $biases $name]"
-        if {$name eq $port} {
-            append line " ac 1"
-        }
-        lappend lines $line
-    }
+    set lines [deck_head $title $subckt $cell $ports $biases $port]
     lappend lines "" .control "set num_threads=1" "ac lin 1 1meg 1meg" \
         "let c_$port = -imag(i(v$port)) / (2 * pi * 1e6)" "print c_$port" \
         .endc .end
