@@ -294,9 +294,8 @@ test layout-sink-centroid {sinks and reference share one centroid in x and y} -b
     }
 } -result {{1 1} {1 1}}
 
-test layout-sink-balance {every row and column holds as many A as B units} -body {
-    set description [::munvik::cells::describe $provisional sink_mirror]
-    set rows [dict get $description rows]
+# Rows and columns of unit letters that hold unequal counts of A and B
+proc unbalanced {rows} {
     set problems {}
     foreach pattern $rows index [lsearch -all $rows *] {
         if {[llength [lsearch -all $pattern A]] != [llength [lsearch -all $pattern B]]} {
@@ -309,8 +308,37 @@ test layout-sink-balance {every row and column holds as many A as B units} -body
             lappend problems "column $column"
         }
     }
-    list [llength $rows] $problems
+    return $problems
+}
+
+test layout-sink-balance {every row and column holds as many A as B units} -body {
+    set rows [dict get [::munvik::cells::describe $provisional sink_mirror] rows]
+    list [llength $rows] [unbalanced $rows]
 } -result {4 {}}
+
+test layout-sink-balance-swap {one swapped unit unbalances its row and column} -body {
+    unbalanced {{A B A B} {B A R D} {A B D R} {B A A A}}
+} -result {{row 3} {column 2}}
+
+# Device lines of Magic's extraction, one finger each, for the centroid
+proc finger_line {x y drain} {
+    format {device msubckt sky130_fd_pr__nfet_01v8 %d %d %d %d l=200 w=1000\
+            "vss" "vbn" 400 0 "%s" 1000 0 "vss" 1000 0} \
+        $x $y [expr {$x + 1}] [expr {$y + 1}] $drain
+}
+
+test layout-centroid-moved {a reference one finger off the centre is told apart} -body {
+    set lines {}
+    foreach {x drain} {0 fold_p 100 fold_n 200 fold_n 300 fold_p} {
+        lappend lines [finger_line $x 0 $drain]
+    }
+    set centred [concat $lines [list [finger_line 150 0 reference]]]
+    set moved   [concat $lines [list [finger_line 160 0 reference]]]
+    lmap text [list [join $centred \n] [join $moved \n]] {
+        set centre [centroids $text drain]
+        expr {[dict get $centre reference] eq [dict get $centre fold_p]}
+    }
+} -result {1 0}
 
 test layout-finger-totals {provisional finger counts read back} -body {
     list [llength [fingers $extracted_full(input_pair)]] \
