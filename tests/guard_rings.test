@@ -531,6 +531,11 @@ test input-2.12 {a box one database unit on a side is read} -body {
         groups input_pair box
 } -result {3 2 3.001 2.001}
 
+test input-2.13 {a box narrower than one database unit fails} -body {
+    failure [gds_path pair_record] [record sub_unit_width]
+} -result 1 -match glob \
+  -output "*group input_pair box '3 0 3.0004 4' is narrower than one database unit of the GDS*"
+
 test input-2.7 {a kind without a ring list fails} -body {
     failure [gds_path pair_record] [record unknown_kind]
 } -result 1 -match glob -output "*group input_pair is of kind cascode_stack, which has no ring list*"

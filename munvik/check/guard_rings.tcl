@@ -686,6 +686,11 @@ proc ::munvik::check::guard_rings::check_group {layout group entry} {
     foreach value [dict get $entry box] {
         lappend box [expr {round($value / $scale)}]
     }
+    lassign $box x1 y1 x2 y2
+    if {$x1 >= $x2 || $y1 >= $y2} {
+        error "group $group box '[dict get $entry box]' is narrower than one\
+               database unit of the GDS"
+    }
     set kind [dict get $entry kind]
 
     set problems 0
