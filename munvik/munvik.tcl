@@ -29,6 +29,10 @@ proc ::munvik::write_file {path text} {
 # ------------------------------------------------------------------------------
 
 foreach concern {
+    toml.tcl
+    ngspice.tcl
+    tables.tcl
+    lookup.tcl
     cells.tcl
     xschem.tcl
     layout/devices.tcl
