@@ -11,13 +11,22 @@ VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).s
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUT  := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 
-.PHONY: all schematic layout check test signoff clean
+.PHONY: all tables bench-tables schematic layout check test signoff clean
 
 # ------------------------------------------------------------------------------
 #  Main job
 # ------------------------------------------------------------------------------
 
-all: schematic layout
+all: tables schematic layout
+
+# Complete decks are skipped, so a second run builds nothing.
+tables:
+	$(MUNVIK) tables
+
+# Builds the whole table set from nothing in a folder of its own.
+bench-tables:
+	rm -rf build/bench
+	$(MUNVIK) tables --folder build/bench/tables --bench
 
 schematic: $(VIEWS) $(NETLIST)
 

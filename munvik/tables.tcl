@@ -21,7 +21,7 @@ namespace eval ::munvik::tables {
     variable columns {vgs vds vsb id_w gm_id gm_gds ft gmb_gm cgg_w cgd_w cdb_w}
     variable units   {V V V A/um 1/V - Hz - F/um F/um F/um}
 
-    variable folder [file join build tables]
+    variable folder [file join $::munvik::root build tables]
 }
 
 # ------------------------------------------------------------------------------
@@ -77,4 +77,383 @@ proc ::munvik::tables::axis {name} {
         lappend values [expr {round(($start + $k * $step) * 1e6) / 1e6}]
     }
     return $values
+}
+
+# ------------------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------------------
+# Every length of one device and corner sits in one deck as a parallel device
+# with a sense source of its own. The model bin is chosen when the netlist is
+# read, so an alter of l would keep the wrong bin. PMOS devices are driven
+# with negative gate and drain voltages and a positive bulk, and every table
+# gives them as positive VSG, VSD and VBS.
+
+proc ::munvik::tables::library {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's models cannot be found"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined \
+                  sky130.lib.spice]
+    if {![file readable $path]} {
+        error "kit model library $path cannot be read"
+    }
+    return $path
+}
+
+# Instance quantities saved for each length
+proc ::munvik::tables::quantities {} {
+    return {gm gds gmbs cgg cgd cdd cgso cgdo capbd}
+}
+
+proc ::munvik::tables::vector {device index quantity} {
+    return "@m.xl$index.msky130_fd_pr__${device}\[$quantity\]"
+}
+
+proc ::munvik::tables::sweep_file {index vsb_index} {
+    return sweep_l${index}_b${vsb_index}.txt
+}
+
+proc ::munvik::tables::deck_text {device process temperature} {
+    variable lengths
+    variable finger
+    variable vgs
+    variable vds
+    switch -- $device {
+        nfet_01v8 { set sign 1 }
+        pfet_01v8 { set sign -1 }
+        default   { error "no tables for device '$device'" }
+    }
+    set lines [list \
+        "* $device characterisation at $process, $temperature C" \
+        ".lib \"[library]\" $process" \
+        ".temp $temperature" ""]
+
+    set parameters [join [lmap {key value} $finger {string cat $key = $value}]]
+    foreach length $lengths index [lsearch -all $lengths *] {
+        lappend lines "Vsense$index d d$index 0"
+        lappend lines "Xl$index d$index g 0 b sky130_fd_pr__$device\
+                       $parameters l=$length"
+    }
+    lappend lines "" "Vd d 0 [expr {$sign * 0.9}]" "Vg g 0 [expr {$sign * 0.9}]" \
+        "Vb b 0 0" "" .control "set num_threads=1" "set wr_singlescale" \
+        "set wr_vecnames"
+
+    set saved {}
+    foreach index [lsearch -all $lengths *] {
+        lappend saved "i(vsense$index)"
+        foreach quantity [quantities] {
+            lappend saved [vector $device $index $quantity]
+        }
+    }
+    lappend lines "save [join $saved]"
+
+    lassign $vgs gate_start gate_stop gate_step
+    lassign $vds drain_start drain_stop drain_step
+    set sweep [list dc vg [expr {$sign * $gate_start}] [expr {$sign * $gate_stop}] \
+                   [expr {$sign * $gate_step}] vd [expr {$sign * $drain_start}] \
+                   [expr {$sign * $drain_stop}] [expr {$sign * $drain_step}]]
+    foreach bias [axis vsb] vsb_index [lsearch -all [axis vsb] *] {
+        lappend lines "alter vb = [expr {-$sign * $bias}]" [join $sweep]
+        foreach index [lsearch -all $lengths *] {
+            set vectors [list "i(vsense$index)"]
+            foreach quantity [quantities] {
+                lappend vectors [vector $device $index $quantity]
+            }
+            lappend lines "wrdata [sweep_file $index $vsb_index] [join $vectors]"
+        }
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+#  Table files
+# ------------------------------------------------------------------------------
+# The gate capacitances include the overlaps, which ngspice's cgg of these
+# models leaves out. The drain capacitance is the drain's own capacitance
+# less its gate share, with the junction, so that Cdb + Cgd is what the
+# drain node sees with every other terminal held.
+
+proc ::munvik::tables::ngspice_version {} {
+    variable version
+    if {![info exists version]} {
+        if {[catch {exec ngspice --version 2>@1} text]
+            || ![regexp {ngspice-(\S+)} $text -> number]} {
+            error "ngspice --version names no version: $text"
+        }
+        set version ngspice-$number
+    }
+    return $version
+}
+
+# Reads one wrdata file of a run into a list of rows of numbers, checking
+# its column count and that its scale follows the gate sweep.
+proc ::munvik::tables::read_sweep {path sign} {
+    if {![file readable $path]} {
+        error "sweep file $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set gates  [axis vgs]
+    set drains [axis vds]
+    set wanted [expr {[llength $gates] * [llength $drains]}]
+    set count  [expr {[llength [quantities]] + 2}]
+    set rows [lrange $lines 1 end]
+    if {[llength $rows] != $wanted} {
+        error "sweep file $path holds [llength $rows] rows, not $wanted"
+    }
+    set result {}
+    foreach line $rows number [lsearch -all $rows *] {
+        if {[llength $line] != $count} {
+            error "sweep file $path row [expr {$number + 1}] holds\
+                   [llength $line] values, not $count"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "sweep file $path row [expr {$number + 1}] holds\
+                       '$value', not a number"
+            }
+        }
+        set gate [lindex $gates [expr {$number % [llength $gates]}]]
+        if {abs($sign * [lindex $line 0] - $gate) > 1e-6} {
+            error "sweep file $path row [expr {$number + 1}] lies at\
+                   [lindex $line 0] V, not at the gate sweep's $gate V"
+        }
+        lappend result [lrange $line 1 end]
+    }
+    return $result
+}
+
+# One table row from the sense current and the saved quantities
+proc ::munvik::tables::table_row {values width} {
+    lassign $values current gm gds gmbs cgg cgd cdd cgso cgdo capbd
+    set current [abs $current]
+    foreach {name value} [list current $current gm $gm gds $gds] {
+        if {$value <= 0} {
+            error "$name is $value, so the row cannot be formed"
+        }
+    }
+    set gate_total [expr {$cgg + $cgso + $cgdo}]
+    set gate_drain [expr {[abs $cgd] + $cgdo}]
+    set drain_bulk [expr {$cdd - [abs $cgd] + $capbd}]
+    list [expr {$current / $width}] [expr {$gm / $current}] \
+        [expr {$gm / $gds}] [expr {$gm / (2 * 3.141592653589793 * $gate_total)}] \
+        [expr {$gmbs / $gm}] [expr {$gate_total / $width}] \
+        [expr {$gate_drain / $width}] [expr {$drain_bulk / $width}]
+}
+
+proc ::munvik::tables::header {device length corner} {
+    variable columns
+    variable finger
+    lassign [corner_parts $corner] process temperature
+    set info [list device $device length $length width [dict get $finger w] \
+                  corner $corner process $process temperature $temperature \
+                  ngspice [ngspice_version]]
+    return "[join $columns \t]\n# $info\n"
+}
+
+# Writes the tables of one finished run, one file per length.
+proc ::munvik::tables::write_run {device corner folder} {
+    variable lengths
+    variable finger
+    set sign   [expr {$device eq "pfet_01v8" ? -1 : 1}]
+    set width  [dict get $finger w]
+    set gates  [axis vgs]
+    set drains [axis vds]
+    set pattern "%s\t%s\t%s[string repeat \t%.6g 8]"
+    foreach length $lengths index [lsearch -all $lengths *] {
+        set lines {}
+        foreach bias [axis vsb] vsb_index [lsearch -all [axis vsb] *] {
+            set path [file join $folder [sweep_file $index $vsb_index]]
+            set rows [read_sweep $path $sign]
+            foreach values $rows number [lsearch -all $rows *] {
+                set gate  [lindex $gates [expr {$number % [llength $gates]}]]
+                set drain [lindex $drains [expr {$number / [llength $gates]}]]
+                if {[catch {table_row $values $width} row]} {
+                    error "$device L=$length $corner at VGS $gate, VDS $drain,\
+                           VSB $bias: $row (from $path)"
+                }
+                lappend lines [format $pattern $gate $drain $bias {*}$row]
+            }
+        }
+        set path [path $device $length $corner]
+        file mkdir [file dirname $path]
+        ::munvik::write_file $path "[header $device $length $corner][join $lines \n]\n"
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  Table set
+# ------------------------------------------------------------------------------
+# A deck's tables are complete when every length's file exists and the deck
+# that wrote them equals the deck of today's grid and kit, so a second build
+# runs nothing. A run folder keeps its deck and log, and its sweep files are
+# removed once the tables are written.
+
+proc ::munvik::tables::run_folder {device corner} {
+    variable folder
+    file join $folder runs ${device}_$corner
+}
+
+proc ::munvik::tables::complete {device corner text} {
+    variable lengths
+    set stamp [file join [run_folder $device $corner] tables.cir]
+    if {![file readable $stamp]} {
+        return 0
+    }
+    set channel [open $stamp r]
+    set stored [read $channel]
+    close $channel
+    if {$stored ne $text} {
+        return 0
+    }
+    foreach length $lengths {
+        if {![file exists [path $device $length $corner]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::munvik::tables::build {} {
+    variable devices
+    variable lengths
+    set runs {}
+    set skipped 0
+    foreach device $devices {
+        foreach corner [corners] {
+            lassign [corner_parts $corner] process temperature
+            set text [deck_text $device $process $temperature]
+            if {[complete $device $corner $text]} {
+                incr skipped
+                continue
+            }
+            set files {}
+            foreach index [lsearch -all $lengths *] {
+                foreach vsb_index [lsearch -all [axis vsb] *] {
+                    lappend files [sweep_file $index $vsb_index]
+                }
+            }
+            lappend runs [dict create name [list $device $corner] \
+                folder [run_folder $device $corner] text $text files $files]
+        }
+    }
+    set total [expr {[llength $runs] + $skipped}]
+    puts "tables: $skipped of $total decks complete, [llength $runs] to run\
+          on [::munvik::ngspice::jobs] workers"
+    flush stdout
+
+    variable finished 0
+    variable failures {}
+    set results [::munvik::ngspice::run_pool $runs \
+                     [list ::munvik::tables::finished [llength $runs]]]
+    if {[llength $failures]} {
+        error "[llength $failures] of [llength $runs] table decks failed:\
+               [join $failures {; }]"
+    }
+    return [llength $runs]
+}
+
+# Writes the tables of each deck as it ends and prints its progress.
+proc ::munvik::tables::finished {count name result} {
+    variable finished
+    variable failures
+    incr finished
+    lassign $name device corner
+    set folder [run_folder $device $corner]
+    if {[dict get $result state] ne "ok"} {
+        lappend failures "$device $corner: [dict get $result message]"
+        puts "tables: $finished of $count  $device $corner FAILED, see\
+              [dict get $result log]"
+        flush stdout
+        return
+    }
+    if {[catch {write_run $device $corner $folder} message]} {
+        lappend failures "$device $corner: $message"
+        puts "tables: $finished of $count  $device $corner FAILED: $message"
+        flush stdout
+        return
+    }
+    foreach path [glob -nocomplain -directory $folder sweep_*.txt] {
+        file delete $path
+    }
+    ::munvik::write_file [file join $folder tables.cir] \
+        [deck_text $device {*}[corner_parts $corner]]
+    puts "tables: $finished of $count  $device $corner"
+    flush stdout
+}
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+# CPU seconds of this process and its finished children, from /proc
+proc ::munvik::tables::cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    set fields [lsearch -all -inline -not $fields {}]
+    # utime, stime, cutime and cstime follow the state and ten other fields
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+proc ::munvik::tables::disk_bytes {root} {
+    set bytes 0
+    foreach entry [glob -nocomplain -directory $root *] {
+        if {[file isdirectory $entry]} {
+            incr bytes [disk_bytes $entry]
+        } else {
+            incr bytes [file size $entry]
+        }
+    }
+    return $bytes
+}
+
+proc ::munvik::tables::command {arguments} {
+    variable folder
+    set bench 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --folder {
+                if {![llength $arguments]} {
+                    puts stderr "munvik tables: --folder needs a value"
+                    return 2
+                }
+                set arguments [lassign $arguments folder]
+                set folder [file normalize $folder]
+            }
+            --bench {
+                set bench 1
+            }
+            default {
+                puts stderr "usage: munvik tables ?--folder DIR? ?--bench?"
+                return 2
+            }
+        }
+    }
+    set wall [clock milliseconds]
+    set cpu  [cpu_seconds]
+    set ran  [build]
+    if {$bench} {
+        variable devices
+        variable lengths
+        set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+        set cpu  [expr {[cpu_seconds] - $cpu}]
+        set points [expr {$ran * [llength $lengths] * [llength [axis vgs]]
+                          * [llength [axis vds]] * [llength [axis vsb]]}]
+        puts [format "bench: %d decks on %d workers, wall %.1f s, CPU %.1f s" \
+                  $ran [::munvik::ngspice::jobs] $wall $cpu]
+        puts [format "bench: %d table points, %.0f points per CPU second,\
+                      %.1f MB on disk" $points [expr {$points / max($cpu, 0.01)}] \
+                  [expr {[disk_bytes $folder] / 1e6}]]
+    }
+    return 0
 }

@@ -1,0 +1,7 @@
+# ==============================================================================
+#  bad_number.toml   Float with two decimal points
+# ==============================================================================
+
+[[corner]]
+name = "tt"
+vdd  = 1.2.3

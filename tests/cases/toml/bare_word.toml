@@ -1,0 +1,6 @@
+# ==============================================================================
+#  bare_word.toml   String value written without quotes
+# ==============================================================================
+
+[library]
+parasitics = rc

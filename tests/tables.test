@@ -1,0 +1,334 @@
+# ==============================================================================
+#  tables.test   Characterisation tables against second simulations
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require munvik
+cd $root
+
+set work [file join $root build tests tables]
+file delete -force $work
+file mkdir $work
+
+# The compared point of each device: L = 0.15 um, tt, 27 C, |VGS| = |VDS| =
+# 0.9 V and VSB = 0, a grid point of every table.
+set point   {length 0.15 corner tt_27 vgs 0.9 vds 0.9 vsb 0.0}
+set width   5
+set fingers 80
+
+# ------------------------------------------------------------------------------
+#  Table rows
+# ------------------------------------------------------------------------------
+
+# The stored row of a table at one grid point, read as text so that no
+# lookup code stands between the file and the test.
+proc stored_row {device} {
+    set path [::munvik::tables::path $device [dict get $::point length] \
+                  [dict get $::point corner]]
+    if {![file readable $path]} {
+        error "table $path cannot be read; run make tables"
+    }
+    set channel [open $path r]
+    set names [split [gets $channel] \t]
+    gets $channel
+    set found ""
+    while {[gets $channel line] >= 0} {
+        set values [split $line \t]
+        if {[lindex $values 0] == [dict get $::point vgs]
+            && [lindex $values 1] == [dict get $::point vds]
+            && [lindex $values 2] == [dict get $::point vsb]} {
+            set found $values
+            break
+        }
+    }
+    close $channel
+    if {$found eq ""} {
+        error "table $path holds no row at the compared point"
+    }
+    set row [dict create]
+    foreach name $names value $found {
+        dict set row $name $value
+    }
+    return $row
+}
+
+proc within {reference value tolerance} {
+    set difference [expr {abs($value - $reference) / abs($reference)}]
+    if {$difference <= $tolerance} {
+        return agree
+    }
+    format "%.3f %% apart" [expr {100 * $difference}]
+}
+
+# ------------------------------------------------------------------------------
+#  Second simulations
+# ------------------------------------------------------------------------------
+# Every deck holds one device of one finger at the compared point, with the
+# table's diffusion areas. PMOS voltages are negative.
+
+proc sign_of {device} {
+    expr {$device eq "pfet_01v8" ? -1 : 1}
+}
+
+proc device_line {device name drain gate length} {
+    set parameters [join [lmap {key value} $::munvik::tables::finger {
+        string cat $key = $value
+    }]]
+    return "$name $drain $gate 0 0 sky130_fd_pr__$device $parameters l=$length"
+}
+
+proc deck_head {title} {
+    list "* $title" ".lib \"[::munvik::tables::library]\" tt" ".temp 27" ""
+}
+
+proc instance {device} {
+    return "@m.xm1.msky130_fd_pr__$device"
+}
+
+# Operating point of one finger: current and the instance quantities
+proc op_deck {device} {
+    set sign [sign_of $device]
+    set lines [deck_head "$device operating point"]
+    lappend lines [device_line $device Xm1 d g [dict get $::point length]] \
+        "Vd d 0 [expr {$sign * [dict get $::point vds]}]" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}]" \
+        "" .control "set num_threads=1" op \
+        "let id_a = abs(i(vd))" \
+        "let gm_s = [instance $device]\[gm\]" \
+        "let gds_s = [instance $device]\[gds\]" \
+        "print id_a gm_s gds_s" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Current gain with the gate driven and the drain held: the frequency where
+# the drain current's magnitude falls to the gate current's
+proc gain_deck {device} {
+    set sign [sign_of $device]
+    set lines [deck_head "$device current gain"]
+    lappend lines [device_line $device Xm1 d g [dict get $::point length]] \
+        "Vd d 0 [expr {$sign * [dict get $::point vds]}]" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}] ac 1" \
+        "" .control "set num_threads=1" "ac dec 100 1e8 1e12" \
+        "let gain = abs(i(vd)) / abs(i(vg))" \
+        "meas ac unity_hz when gain=1" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Drain capacitance with gate, source and bulk held, from an AC run at 1 MHz
+proc drain_deck {device} {
+    set sign [sign_of $device]
+    set lines [deck_head "$device drain capacitance"]
+    lappend lines [device_line $device Xm1 d g [dict get $::point length]] \
+        "Vd d 0 [expr {$sign * [dict get $::point vds]}] ac 1" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}]" \
+        "" .control "set num_threads=1" "ac lin 1 1meg 1meg" \
+        "let drain_f = abs(imag(i(vd))) / (2 * pi * 1e6)" \
+        "print drain_f" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Eighty repeated fingers on one drain source
+proc fingers_deck {device} {
+    set sign [sign_of $device]
+    set lines [deck_head "$device $::fingers fingers"]
+    for {set k 1} {$k <= $::fingers} {incr k} {
+        lappend lines [device_line $device Xm$k d g [dict get $::point length]]
+    }
+    lappend lines "Vd d 0 [expr {$sign * [dict get $::point vds]}]" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}]" \
+        "" .control "set num_threads=1" op "let fingers_a = abs(i(vd))" \
+        "print fingers_a" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Runs every second simulation once, side by side.
+proc simulations {} {
+    global simulated
+    if {[info exists simulated]} {
+        return $simulated
+    }
+    set runs {}
+    foreach device $::munvik::tables::devices {
+        foreach {kind values} {op {id_a gm_s gds_s} gain {unity_hz}
+                               drain {drain_f} fingers {fingers_a}} {
+            lappend runs [dict create name [list $device $kind] \
+                folder [file join $::work $device $kind] \
+                text [${kind}_deck $device] values $values]
+        }
+    }
+    set simulated [::munvik::ngspice::run_all $runs]
+    return $simulated
+}
+
+proc simulated {device kind name} {
+    dict get [simulations] [list $device $kind] $name
+}
+
+# ------------------------------------------------------------------------------
+#  Files
+# ------------------------------------------------------------------------------
+
+test tables-files {every device, corner and length has its table} -body {
+    set missing {}
+    foreach device $::munvik::tables::devices {
+        foreach corner [::munvik::tables::corners] {
+            foreach length $::munvik::tables::lengths {
+                set path [::munvik::tables::path $device $length $corner]
+                if {![file exists $path]} {
+                    lappend missing $path
+                }
+            }
+        }
+    }
+    list [llength [::munvik::tables::corners]] [lrange $missing 0 4]
+} -result {15 {}}
+
+test tables-header {a table names its columns and its device} -body {
+    set path [::munvik::tables::path pfet_01v8 0.18 ss_m40]
+    set channel [open $path r]
+    set names [gets $channel]
+    set info [string range [gets $channel] 2 end]
+    set rows 0
+    while {[gets $channel line] >= 0} {
+        incr rows
+    }
+    close $channel
+    list [split $names \t] [dict get $info device] [dict get $info length] \
+        [dict get $info corner] [dict get $info temperature] $rows
+} -result {{vgs vds vsb id_w gm_id gm_gds ft gmb_gm cgg_w cgd_w cdb_w} pfet_01v8 0.18 ss_m40 -40 10512}
+
+foreach device $::munvik::tables::devices {
+    test tables-$device-op "$device table row agrees with a separate .op" -body {
+        set row [stored_row $device]
+        set current [simulated $device op id_a]
+        set gm [simulated $device op gm_s]
+        set gds [simulated $device op gds_s]
+        set result {}
+        foreach {name table second} [list \
+            id_w   [dict get $row id_w]   [expr {$current / $::width}] \
+            gm_id  [dict get $row gm_id]  [expr {$gm / $current}] \
+            gm_gds [dict get $row gm_gds] [expr {$gm / $gds}]] {
+            puts [format "%-9s %-6s table %12.6g  .op %12.6g" $device $name \
+                      $table $second]
+            lappend result [within $second $table 0.005]
+        }
+        return $result
+    } -result {agree agree agree}
+
+    test tables-$device-ft "$device table ft agrees with the current gain" -body {
+        set table [dict get [stored_row $device] ft]
+        set unity [simulated $device gain unity_hz]
+        puts [format "%-9s ft     table %12.6g  |id/ig| = 1 at %12.6g Hz" \
+                  $device $table $unity]
+        within $unity $table 0.10
+    } -result agree
+
+    test tables-$device-drain "$device table Cdb + Cgd agrees with an AC run" -body {
+        set row [stored_row $device]
+        set table [expr {([dict get $row cdb_w] + [dict get $row cgd_w]) * $::width}]
+        set second [simulated $device drain drain_f]
+        puts [format "%-9s drain  table %12.6g  AC %12.6g F" $device $table $second]
+        within $second $table 0.10
+    } -result agree
+
+    test tables-$device-fingers "$device one finger times $fingers agrees with $fingers fingers" -body {
+        set table [expr {[dict get [stored_row $device] id_w] * $::width * $::fingers}]
+        set second [simulated $device fingers fingers_a]
+        puts [format "%-9s x%d    table %12.6g  .op %12.6g A" $device $::fingers \
+                  $table $second]
+        within $second $table 0.01
+    } -result agree
+}
+
+# ------------------------------------------------------------------------------
+#  Overlap fault
+# ------------------------------------------------------------------------------
+# The patch leaves the overlaps out of Cgg, as ngspice's cgg does. Applied to
+# a copy of the package, the copy's ft at the compared point must stand more
+# than 10% from the current gain.
+
+proc patched_ft {device} {
+    set copy [file join $::work patched]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::root munvik] $copy
+    set patch [file join $::root tests faults table_overlaps.patch]
+    if {[catch {exec patch -p1 -d $copy -i $patch 2>@1} message]} {
+        error "patch did not apply: $message"
+    }
+    set sign [sign_of $device]
+    set text [join [concat [deck_head "$device raw quantities"] [list \
+        [device_line $device Xm1 d g [dict get $::point length]] \
+        "Vsense d dd 0" \
+        "Vd dd 0 [expr {$sign * [dict get $::point vds]}]" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}]" \
+        .control "set num_threads=1" op]] \n]
+    set names {}
+    foreach quantity [::munvik::tables::quantities] {
+        append text "\nlet q_$quantity = [instance $device]\[$quantity\]"
+        lappend names q_$quantity
+    }
+    append text "\nlet q_current = i(vsense)\nprint q_current [join $names]\n.endc\n.end\n"
+    set values [::munvik::ngspice::run [dict create name raw \
+        folder [file join $::work $device raw] text $text \
+        values [concat q_current $names]]]
+    set raw [list [dict get $values q_current]]
+    foreach name $names {
+        lappend raw [dict get $values $name]
+    }
+    set script [file join $::work patched_row.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path $copy]
+    puts $channel "package require munvik"
+    puts $channel "puts \[lindex \[::munvik::tables::table_row [list $raw] $::width\] 3\]"
+    close $channel
+    exec [info nameofexecutable] $script
+}
+
+test tables-overlap-fault {ft without the overlaps stands apart from the current gain} -body {
+    set result {}
+    foreach device $::munvik::tables::devices {
+        set patched [patched_ft $device]
+        set unity [simulated $device gain unity_hz]
+        puts [format "%-9s ft without overlaps %12.6g  |id/ig| = 1 at %12.6g Hz" \
+                  $device $patched $unity]
+        lappend result [within $unity $patched 0.10]
+    }
+    lmap verdict $result {expr {$verdict eq "agree" ? "agree" : "told apart"}}
+} -result {{told apart} {told apart}}
+
+# ------------------------------------------------------------------------------
+#  Sweep files
+# ------------------------------------------------------------------------------
+
+proc sweep_case {name lines} {
+    set path [file join $::work $name.txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test tables-sweep-short {a sweep file with a row missing fails} -body {
+    ::munvik::tables::read_sweep [sweep_case short {header {0 1 2}}] 1
+} -returnCodes error -match glob -result {sweep file */short.txt holds 1 rows, not 2628}
+
+test tables-sweep-missing {a sweep file not written fails} -body {
+    ::munvik::tables::read_sweep [file join $work absent.txt] 1
+} -returnCodes error -match glob -result {sweep file */absent.txt cannot be read}
+
+test tables-row-zero {a row with no current cannot be formed} -body {
+    ::munvik::tables::table_row {0 1e-3 1e-5 1e-4 4e-15 1e-18 1e-18 1e-15 1e-15 2e-15} 5
+} -returnCodes error -result {current is 0, so the row cannot be formed}
+
+test tables-row-hand {a table row equals its hand calculation} -body {
+    set row [::munvik::tables::table_row \
+                 {-1e-4 1e-3 1e-5 2e-4 4e-15 -1e-16 3e-16 1e-15 1e-15 2e-15} 5]
+    lmap value $row {format %.6g $value}
+} -result {2e-05 10 100 2.65258e+10 0.2 1.2e-15 2.2e-16 4.4e-16}
+
+cleanupTests

@@ -22,11 +22,13 @@ clone.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | writes the schematics, netlists and layouts of every cell into `build/` |
+| `make`      | writes the characterisation tables and the schematics, netlists and layouts of every cell into `build/` |
 | `make test` | runs the test suite (`tests/all.tcl`), the guard-ring check on every built cell (`make check`), then `signoff run signoff/folded_cascode.toml` whole |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands
-with an empty HOME and prints the open items of `signoff/pending`.
+with an empty HOME and prints the open items of `signoff/pending`. `make
+bench-tables` builds the whole table set from nothing in `build/bench/` and
+prints its wall and CPU time, point count and size.
 
 The command line behind the Makefile is `bin/munvik`.
 
@@ -36,6 +38,8 @@ The command line behind the Makefile is `bin/munvik`.
 | `munvik netlist --views DIR --out DIR` | `CELL.spice`, netlisted by xschem in batch |
 | `munvik layout --sizing FILE --out DIR` | Magic script `CELL.tcl`, then `CELL.mag`, `CELL.gds`, the group record `CELL.groups` and the via record `CELL.vias` |
 | `munvik check guard_rings --gds FILE --groups FILE` | one line per guard ring and a last line PASS or FAIL |
+| `munvik tables ?--folder DIR? ?--bench?` | the tables of section 4 under `build/tables/` |
+| `munvik lookup --device D --length L --corner C --vds V --vsb V (--vgs V \| --gm_id G)` | one table row, interpolated |
 
 ## 2. Tools
 
@@ -43,7 +47,7 @@ The tools below must be on PATH, with the sky130A kit under `$PDK_ROOT`.
 
 | tool | use |
 |------|-----|
-| ngspice | operating points of the schematic and extracted netlists |
+| ngspice | characterisation tables, operating points of the schematic and extracted netlists |
 | xschem | schematics, symbols and their netlists |
 | Magic | layout from the emitted scripts, extraction in tests |
 | netgen | LVS, run by `signoff` |
@@ -73,7 +77,53 @@ are listed in subcircuit order.
 | | `reference` | drain of the reference, held at the sinks' drain voltage by the bias cell's low-voltage cascode |
 | | `vss` | sources, substrate and p-tap ring |
 
-## 4. Layout
+## 4. Tables
+
+`make tables` characterises nfet_01v8 and pfet_01v8 with the kit's models
+(`libs.tech/combined/sky130.lib.spice`, the ones sign-off simulates) and the
+kit's ngspice init file beside every deck. One deck a device and corner holds
+all nine lengths as parallel fingers of `w=5 nf=1`, with the diffusion areas
+and perimeters of a finger between two shared diffusions (`ad=as=1.25`,
+`pd=ps=5.5`), so that the tables describe the drawn finger. Decks run on as
+many workers as there are cores (`MUNVIK_JOBS` sets another count), and a
+deck whose tables are complete is not run again.
+
+The grid is given in the table below.
+
+| axis | values |
+|------|--------|
+| device | nfet_01v8, pfet_01v8 |
+| length | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0 um |
+| corner | tt, ss, ff, sf, fs at -40, 27 and 125 C (named `tt_27`, `ss_m40`, ...) |
+| VGS | 0 to 1.8 V in 25 mV steps |
+| VDS | 0.05 to 1.8 V in 50 mV steps |
+| VSB | 0, 0.2, 0.4 and 0.6 V |
+
+One file is written a device, corner and length, for example
+`build/tables/pfet_01v8/ss_m40/L0.18.tsv`. Its first line names the columns
+and its second gives device, length, width, corner, temperature and the
+ngspice version. The columns are listed below. PMOS voltages and currents are
+given as positive VSG, VSD, VBS and source current.
+
+| column | quantity | unit |
+|--------|----------|------|
+| `vgs`, `vds`, `vsb` | terminal voltages | V |
+| `id_w` | drain current over width | A/um |
+| `gm_id` | gm over drain current | 1/V |
+| `gm_gds` | intrinsic gain | |
+| `ft` | gm / (2 pi Cgg) | Hz |
+| `gmb_gm` | body over gate transconductance | |
+| `cgg_w` | gate capacitance with both overlaps, over width | F/um |
+| `cgd_w` | gate-drain capacitance with its overlap, over width | F/um |
+| `cdb_w` | drain capacitance with the junction, less its gate share, over width | F/um |
+
+`munvik lookup` interpolates a table and finds the gate voltage of a wanted
+gm/ID on the branch above its peak, for example:
+
+    tclsh bin/munvik lookup --device pfet_01v8 --length 0.15 --corner tt_27 \
+        --vds 0.9 --vsb 0 --gm_id 14
+
+## 5. Layout
 
 Every device is drawn as fingers of 5 um, and the schematic repeats that
 finger (`W=5 nf=1` with `mult`) so that it simulates like the extracted
@@ -117,7 +167,7 @@ sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
 RC-extracted currents, loads and ratios stand beside the schematic's in
 "Munvik design review", section 4.
 
-## 5. State
+## 6. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
@@ -130,7 +180,7 @@ open and stands as a row of `signoff/pending`.
 | planted faults | layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, sizing, benches, whole OTA, hand-over views | not built yet |
 
-## 6. CI time
+## 7. CI time
 
 The table below gives the time of `bash .ci/run` on a clean clone of commit
 0b9c512 with an empty HOME. These runs hold no bench yet, so they are the
