@@ -488,29 +488,20 @@ test extracted-run-capacitance-port {a driven port that is not a port fails} -bo
 
 test extracted-run-error {a deck that ngspice rejects fails} -body {
     run_case nokit_deck.cir plain {in}
-} -returnCodes error -match glob -result {ngspice run in * failed (*}
+} -returnCodes error -match glob -result {*failed, log */deck.log: *could not find a valid modelname*}
 
 test extracted-run-silent {a deck that prints no value fails} -body {
     run_case silent.cir plain {in}
-} -returnCodes error -match glob -result {*printed 0 values of i(vin), not 1*}
-
-test extracted-run-mode {a kit-mode run without the kit's start-up line fails} -setup {
-    set saved $::spice::modes
-    dict set ::spice::modes kit lines {{set ng_nomodcheck}}
-} -body {
-    run_case divider.cir kit {in}
-} -cleanup {
-    set ::spice::modes $saved
-} -returnCodes error -match glob -result {*the log lacks the note of the kit mode*}
+} -returnCodes error -match glob -result {*i(vin) is printed 0 times, not once*}
 
 test extracted-run-no-program {a missing ngspice fails} -setup {
-    set saved $::spice::program
-    set ::spice::program nokit_ngspice
+    set saved $::munvik::ngspice::program
+    set ::munvik::ngspice::program nokit_ngspice
 } -body {
     run_case divider.cir plain {in}
 } -cleanup {
-    set ::spice::program $saved
-} -returnCodes error -result {nokit_ngspice is not on PATH}
+    set ::munvik::ngspice::program $saved
+} -returnCodes error -match glob -result {*nokit_ngspice*}
 
 test extracted-run-missing-netlist {a cell without a schematic netlist fails} -body {
     cell_runs input_pair [file join $::work absent input_pair.spice] \

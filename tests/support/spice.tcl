@@ -10,35 +10,7 @@ namespace eval ::spice {
         sky130_fd_pr__nfet_01v8  nfet_01v8 \
         sky130_fd_pr__pfet_01v8  pfet_01v8]
 
-    # Start-up lines of the two ngspice modes and the note each must print.
-    # The kit mode is the one that the kit's spinit and sign-off set up. In it
-    # one device of width W and nf fingers draws the current of nf devices of
-    # width W/nf, and in ngspice's plain mode it does not.
-    variable modes [dict create \
-        kit    {lines {{set ngbehavior=hsa} {set ng_nomodcheck}}
-                note  {Compatibility modes selected:[^\n]*\mhs\M}} \
-        plain  {lines {{set ng_nomodcheck}}
-                note  {No compatibility mode selected}}]
-
-    # log lines that void a run
-    variable failures {
-        {^\s*(error|fatal)\y}
-        {simulation interrupted}
-        {no simulations run}
-        {timestep too small}
-        {unable to open}
-        {undefined parameter}
-        {too (few|many) parameters}
-        {could not find a valid modelname}
-        {no such command}
-        {singular matrix}
-        {unknown subckt}
-        {iteration limit reached}
-        {simulation\(s\) aborted}
-    }
-
     variable corner   tt
-    variable program  ngspice
 }
 
 # ------------------------------------------------------------------------------
@@ -340,19 +312,6 @@ proc ::spice::multi_finger {path} {
 #  Decks
 # ------------------------------------------------------------------------------
 
-proc ::spice::library {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set, so the kit's models cannot be found"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined \
-                  sky130.lib.spice]
-    if {![file readable $path]} {
-        error "kit model library $path cannot be read"
-    }
-    return $path
-}
-
 # The lines from .subckt to .ends of a netlist file, as written.
 proc ::spice::subckt_text {path} {
     parse $path
@@ -377,7 +336,7 @@ proc ::spice::subckt_text {path} {
 # port carrying a 1 V AC source as well.
 proc ::spice::deck_head {title subckt cell ports biases {driven ""}} {
     variable corner
-    set lines [list "* $title" ".lib \"[library]\" $corner" ".temp 27" "" $subckt ""]
+    set lines [list "* $title" ".lib \"[::munvik::tables::library]\" $corner" ".temp 27" "" $subckt ""]
     lappend lines "Xcell $ports $cell"
     foreach port $ports {
         if {![dict exists $biases $port]} {
@@ -423,144 +382,54 @@ proc ::spice::capacitance_deck {title subckt cell ports biases port} {
 # ------------------------------------------------------------------------------
 #  ngspice runs
 # ------------------------------------------------------------------------------
-# Each run gets its own folder holding deck.cir, .spiceinit and deck.log.
-# ngspice reads .spiceinit from its working folder, so the child starts there.
+# Runs go through the package's runner. The kit mode copies the kit's init
+# file beside the deck, under which ngspice splits a device with nf into its
+# fingers, and the plain mode runs without it.
 
-proc ::spice::start {folder mode text} {
-    variable modes
-    variable program
-    global env
-    if {![dict exists $modes $mode]} {
-        error "no ngspice mode named $mode"
-    }
-    if {[auto_execok $program] eq ""} {
-        error "$program is not on PATH"
-    }
-    # deck and start-up file
-    file delete -force $folder
-    file mkdir $folder
-    foreach {name content} [list deck.cir $text \
-                                .spiceinit "[join [dict get $modes $mode lines] \n]\n"] {
-        set channel [open [file join $folder $name] w]
-        puts -nonewline $channel $content
-        close $channel
-    }
-
-    # child in the run folder
-    set here [pwd]
-    set saved [array get env SPICE_USERINIT_DIR]
-    set env(SPICE_USERINIT_DIR) [file normalize $folder]
-    try {
-        cd $folder
-        set channel [open |[list $program -b deck.cir < /dev/null 2>@1] r]
-    } finally {
-        cd $here
-        unset env(SPICE_USERINIT_DIR)
-        array set env $saved
-    }
-    return [dict create folder $folder mode $mode channel $channel]
-}
-
-# Waits for a run, keeps its log, and returns its printed values as a dict
-# from key to value. Any error line, a wrong mode, a missing or doubled value
-# fails the run.
-proc ::spice::finish {run printed} {
-    variable failures
-    variable modes
-    set folder  [dict get $run folder]
-    set channel [dict get $run channel]
-    set log [read $channel]
-    set status ""
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "exit status [lindex $code 2]"
-        } elseif {[lindex $code 0] ne "NONE"} {
-            set status $message
-        }
-    }
-    # log beside the deck
-    set logfile [file join $folder deck.log]
-    set channel [open $logfile w]
-    puts -nonewline $channel $log
-    close $channel
-
-    # exit, error lines and mode
-    set problems {}
-    if {$status ne ""} {
-        lappend problems "ngspice stopped with $status"
-    }
-    foreach line [split $log \n] {
-        foreach pattern $failures {
-            if {[regexp -nocase $pattern $line]} {
-                lappend problems [string trim $line]
-                break
-            }
-        }
-    }
-    set mode [dict get $run mode]
-    if {![regexp [dict get $modes $mode note] $log]} {
-        lappend problems "the log lacks the note of the $mode mode"
-    }
-
-    # one value per printed name
-    set values [dict create]
-    dict for {key name} $printed {
-        set quoted  [regsub -all {[][()\\.*+?^$|{}]} [string tolower $name] {\\&}]
-        set pattern "^${quoted}\\s*=\\s*(\\S+)\\s*$"
-        set found [regexp -all -inline -line -nocase $pattern $log]
-        if {[llength $found] != 2} {
-            lappend problems "printed [expr {[llength $found] / 2}] values\
-                              of $name, not 1"
-            continue
-        }
-        set value [lindex $found 1]
-        if {![string is double -strict $value]} {
-            lappend problems "$name = $value is not a number"
-            continue
-        }
-        dict set values $key $value
-    }
-
-    if {[llength $problems]} {
-        error "ngspice run in $folder failed ([join [lrange $problems 0 4] {; }]),\
-               log $logfile"
-    }
-    return $values
-}
-
-# Runs decks side by side. Each entry of runs is a dict of folder, mode, text
-# and either probes (ports whose source current the deck prints) or printed
-# (a dict from key to printed name); the result maps each folder to its
-# values or its error.
+# Runs decks side by side. Each entry of runs is a dict of folder, mode (kit
+# or plain), text and either probes (ports whose source current the deck
+# prints) or printed (a dict from key to printed name); the result maps each
+# folder to {ok VALUES} or {error MESSAGE}, VALUES a dict from key to value.
 proc ::spice::run_all {runs} {
-    set started {}
+    set pool {}
+    set keys [dict create]
     foreach run $runs {
         set folder [dict get $run folder]
-        if {[catch {start $folder [dict get $run mode] [dict get $run text]} \
-                 outcome]} {
-            lappend started [list $run error $outcome]
+        if {[dict exists $run printed]} {
+            set printed [dict get $run printed]
         } else {
-            lappend started [list $run ok $outcome]
-        }
-    }
-    set results [dict create]
-    foreach entry $started {
-        lassign $entry run state outcome
-        set folder [dict get $run folder]
-        if {$state eq "ok"} {
-            if {[dict exists $run printed]} {
-                set printed [dict get $run printed]
-            } else {
-                set printed [dict create]
-                foreach probe [dict get $run probes] {
-                    dict set printed $probe "i(v$probe)"
-                }
+            set printed [dict create]
+            foreach probe [dict get $run probes] {
+                dict set printed $probe "i(v$probe)"
             }
-            set state [catch {finish $outcome $printed} outcome]
-            set state [expr {$state ? "error" : "ok"}]
         }
-        dict set results $folder [list $state $outcome]
+        switch -- [dict get $run mode] {
+            kit     { set init kit }
+            plain   { set init none }
+            default { error "no ngspice mode named [dict get $run mode]" }
+        }
+        dict set keys $folder $printed
+        lappend pool [dict create name $folder folder $folder \
+            text [dict get $run text] values [dict values $printed] init $init]
+    }
+
+    set results [dict create]
+    if {[catch {::munvik::ngspice::run_pool $pool} outcome]} {
+        foreach run $runs {
+            dict set results [dict get $run folder] [list error $outcome]
+        }
+        return $results
+    }
+    dict for {folder result} $outcome {
+        if {[dict get $result state] ne "ok"} {
+            dict set results $folder [list error [dict get $result message]]
+            continue
+        }
+        set values [dict create]
+        dict for {key name} [dict get $keys $folder] {
+            dict set values $key [dict get $result values $name]
+        }
+        dict set results $folder [list ok $values]
     }
     return $results
 }
