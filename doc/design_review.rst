@@ -190,7 +190,7 @@ while the others were being checked.
        corner, VDS and VSB with both values. Bisection runs only above the
        peak, and the sizing asks for at most a set fraction of it.
      - Lookup tests just above and just below the peak
-     - Not built yet (``munvik:tables:*``)
+     - Built in this change (``lookup-real-pfet-*``, ``lookup-inverse-*``)
    * - 11
      - Prediction check at an open-loop operating point
      - A bare OTA's output sits where its currents balance on several hundred
@@ -226,9 +226,11 @@ while the others were being checked.
        schematic repeats the finger with ``m`` and ``mult`` together.
      - A comparison of one cell's schematic and extracted operating points,
        and the prediction check with a device of many fingers
-     - Comparison built in this change. Prediction check not built yet
-       (``munvik:prediction:*``). Finger tables not built yet
-       (``munvik:tables:*``). See section 5 for what the comparison found
+     - Comparison and finger tables built in this change, with the table's
+       finger times 80 held within 1% of 80 repeated fingers
+       (``tables-*-fingers``). Prediction check not built yet
+       (``munvik:prediction:*``). See section 5 for what the comparison
+       found
 
 3. Second review
 ================
@@ -290,9 +292,10 @@ the letter S to keep them apart from the first review's findings.
 ===============
 
 The third review ran the first two cells with wire resistance extracted and
-found the three faults listed in the table below that bear on the layout. They
-keep the numbers of the review's own list, whose other findings bear on the
-tables, the sizing and CI and are taken up with those parts.
+worked the tables through the kit's models. The findings listed in the table
+below bear on the layout and the tables. They keep the numbers of the
+review's own list, whose other findings bear on the sizing and CI and are
+taken up with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +344,48 @@ tables, the sizing and CI and are taken up with those parts.
        tests' bias.
      - The supply_current row and the sizing report's branch currents
      - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+   * - 18
+     - ft from ngspice's cgg
+     - ngspice's cgg of these models leaves out the overlaps, so gm/(2 pi
+       cgg) of nfet_01v8 at L = 0.15 um and VGS = VDS = 0.9 V comes out
+       73 GHz where the current gain falls to one at 48 GHz.
+     - Medium
+     - The tables store Cgg = cgg + cgso + cgdo and Cgd = abs(cgd) + cgdo.
+     - ``tables-*-ft`` against an AC run of the current gain, and
+       ``tables-overlap-fault``, which applies a patch that drops the
+       overlaps
+     - Built in this change
+   * - 19
+     - Inverse lookup with several gm/ID peaks
+     - pfet_01v8 at L = 0.15 um, tt, 27 C and VSD = 0.9 V meets a gm/ID of
+       15 three times, and the largest gm/ID of the sweep lies at VSG = 0.
+     - Medium
+     - The peak that counts is the first local maximum met as VGS falls,
+       and the crossing is found above it only.
+     - ``lookup-real-pfet-*``
+     - Built in this change
+   * - 24
+     - Peak deep in weak inversion
+     - pfet_01v8 at L = 0.18 um, ss, 125 C and VSD = 0.9 V rises as VSG
+       falls, so its first local maximum lies near the bottom of the sweep.
+     - Medium
+     - Only rows with ID/W at or above 0.1 uA/um count, and the peak is the
+       largest gm/ID on the branch from the top of the sweep down to the
+       first local maximum or the floor.
+     - ``lookup-real-floor-*``. The case that the curve rises all the way to
+       VSG = 0 is a listed miss (``munvik:miss:lookup-real-floor-rising``)
+     - Built in this change
+   * - 25
+     - Drain capacitance without the junction
+     - ngspice's cdb of a finger is negative at some biases, so a Cdb/W from
+       it alone understates the folding node.
+     - Low
+     - Cdb/W holds the drain's own capacitance (cdd) less its gate share,
+       plus the junction capbd of a finger between shared diffusions, so
+       that Cdb + Cgd is what the drain node sees with every other terminal
+       held.
+     - ``tables-*-drain`` against an AC run at 1 MHz
+     - Built in this change
 
 The table below gives the figures of the run ``tclsh tests/extracted.test`` on
 the provisional sizes, with the RC netlists that ``signoff extract`` writes.
@@ -396,6 +441,55 @@ come from an AC run at 1 MHz with every other port held.
      - 0
      - 0.37%
      - 2%
+
+The table below gives the figures of the run ``tclsh tests/tables.test`` at
+the compared point of each device (L = 0.15 um, tt, 27 C, VGS = VDS = 0.9 V
+in magnitude, VSB = 0). The second simulations hold one finger with the
+table's diffusion areas. ID/W, gm/ID and gm/gds come out equal to the
+separate operating point in all printed digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Table
+     - Second simulation
+     - Limit
+   * - nfet_01v8 ft
+     - 44.6 GHz
+     - 47.6 GHz (current gain of one)
+     - 10%
+   * - nfet_01v8 ft without the overlaps
+     - 72.8 GHz
+     - 47.6 GHz
+     - must fail
+   * - nfet_01v8 Cdb + Cgd
+     - 3.135 fF
+     - 3.135 fF (AC at 1 MHz)
+     - 10%
+   * - pfet_01v8 ft
+     - 10.55 GHz
+     - 11.04 GHz
+     - 10%
+   * - pfet_01v8 ft without the overlaps
+     - 12.21 GHz
+     - 11.04 GHz
+     - must fail
+   * - pfet_01v8 Cdb + Cgd
+     - 1.693 fF
+     - 1.687 fF
+     - 10%
+
+Without the overlaps the pfet_01v8 ft stands only 10.6% above its current
+gain, so the overlap fault is told apart there by a narrow margin. Its
+overlaps are a smaller share of the pfet's larger intrinsic gate capacitance.
+
+The lowest gm/ID peak of pfet_01v8 at L = 0.15 um, VSD = 0.9 V and VBS = 0
+over the 15 corners is 11.66, at ff and 125 C, a local maximum at
+VSG = 0.25 V where ID/W is 0.3 uA/um. At 27 C the peaks lie between 15.29 and 15.38,
+and at -40 C between 19.58 and 19.67 (run ``::munvik::lookup::peak`` over
+every corner of the tables built by ``make tables``).
 
 5. Finger model in ngspice
 ==========================

@@ -201,6 +201,30 @@ test tables-header {a table names its columns and its device} -body {
         [dict get $info corner] [dict get $info temperature] $rows
 } -result {{vgs vds vsb id_w gm_id gm_gds ft gmb_gm cgg_w cgd_w cdb_w} pfet_01v8 0.18 ss_m40 -40 10512}
 
+test tables-complete {every deck of the built set counts as complete} -body {
+    set incomplete {}
+    foreach device $::munvik::tables::devices {
+        foreach corner [::munvik::tables::corners] {
+            set text [::munvik::tables::deck_text $device \
+                          {*}[::munvik::tables::corner_parts $corner]]
+            if {![::munvik::tables::complete $device $corner $text]} {
+                lappend incomplete "$device $corner"
+            }
+        }
+    }
+    return $incomplete
+} -result {}
+
+test tables-changed-deck {a deck that differs from its stamp is not complete} -body {
+    set text [::munvik::tables::deck_text nfet_01v8 tt 27]
+    list [::munvik::tables::complete nfet_01v8 tt_27 $text] \
+        [::munvik::tables::complete nfet_01v8 tt_27 "$text* changed\n"]
+} -result {1 0}
+
+test tables-second-build {a second build runs no deck} -body {
+    exec [info nameofexecutable] [file join $root bin munvik] tables
+} -match glob -result {tables: 30 of 30 decks complete, 0 to run on * workers}
+
 foreach device $::munvik::tables::devices {
     test tables-$device-op "$device table row agrees with a separate .op" -body {
         set row [stored_row $device]
