@@ -273,7 +273,7 @@ test ngspice-spinit-missing {a kit without spinit refuses to start} -setup {
 } -result "ngspice runs refused to start: the kit's ngspice init file\
     [file join $work missing_kit sky130A libs.tech ngspice spinit] cannot be read"
 
-# The session runs as root, to whom a file without read bits is readable, so
+# CI may run as root, to whom a file without read bits is readable, so
 # a spinit that is a folder stands for one that cannot be read.
 test ngspice-spinit-unreadable {a spinit that cannot be read refuses to start} -setup {
     save_env
