@@ -58,6 +58,7 @@ check: layout
 test: all
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MUNVIK) examples || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	signoff run signoff/folded_cascode.toml || status=1; \
 	exit $$status

@@ -41,6 +41,12 @@ sections 4 and 5, and each names its run.
      - A comparison of the schematic and extracted operating points of one
        cell, whose schematic draws each device as fingers of ``w=5 nf=1``
        with ``mult``
+   * - Tables and lookup
+     - Characterisation tables of nfet_01v8 and pfet_01v8 over 15 corners,
+       interpolation and the inverse lookup
+   * - Equations and prediction
+     - Design equations of four topologies, the worked examples, and the
+       prediction check of each topology against its operating point
    * - CI
      - The CI set-up, whose time on two cores is recorded once the benches run
        on an extracted layout
@@ -200,8 +206,10 @@ while the others were being checked.
      - The operating point runs in closed loop at the sized levels, as a
        follower for three topologies and with a DC servo for the telescopic
        one. Predicted VDS is printed beside the simulated value.
-     - Prediction tests of each topology
-     - Not built yet (``munvik:prediction:*``)
+     - Prediction tests of each topology (``topologies-folded_cascode-*``
+       and ``predict-*`` of the telescopic, Miller and symmetrical OTAs),
+       and ``topologies-folded_cascode-doubled-tail``, which must miss
+     - Built in this change
    * - 12
      - Settling band finer than the simulator's accuracy
      - The 0.1% band is 150 uV wide, while default tolerances leave
@@ -228,8 +236,8 @@ while the others were being checked.
        and the prediction check with a device of many fingers
      - Comparison and finger tables built in this change, with the table's
        finger times 80 held within 1% of 80 repeated fingers
-       (``tables-*-fingers``). Prediction check not built yet
-       (``munvik:prediction:*``). See section 5 for what the comparison
+       (``tables-*-fingers``), and the prediction check, whose devices are
+       repeated fingers of ``w=5``. See section 5 for what the comparison
        found
 
 3. Second review
@@ -285,8 +293,10 @@ the letter S to keep them apart from the first review's findings.
      - High
      - The Miller slew rate becomes the lesser of Itail/Cc and the output
        stage current over CL, and the zero becomes gm6/(2 pi Cc).
-     - Tests of both equations against a simulated Miller OTA
-     - Not built yet (``munvik:equations:*``)
+     - ``equations-slew-miller-*`` and ``equations-miller-zero`` against
+       hand calculations, and the slew and zero tests of
+       ``tests/predict_miller.test`` against a simulated Miller OTA
+     - Built in this change
 
 4. Third review
 ===============

@@ -383,9 +383,9 @@ proc ::munvik::lookup::inverse {device length corner gm_id vds vsb} {
     row $device $length $corner $vgs $vds $vsb
 }
 
-# gm/ID where ID/W reaches the given value. The crossing is sought from the
-# top of the sweep down, as ID/W may wander in the leakage rows.
-proc ::munvik::lookup::gm_id_at_current {device length corner id_w vds vsb} {
+# The row where ID/W reaches the given value. The crossing is sought from
+# the top of the sweep down, as ID/W may wander in the leakage rows.
+proc ::munvik::lookup::at_current {device length corner id_w vds vsb} {
     set points [curve $device $length $corner $vds $vsb]
     lassign [lindex $points end] top_vgs top_gm_id top_id_w
     if {$id_w > $top_id_w} {
@@ -394,23 +394,29 @@ proc ::munvik::lookup::gm_id_at_current {device length corner id_w vds vsb} {
                $vds $vsb]"
     }
     for {set index [expr {[llength $points] - 1}]} {$index > 0} {incr index -1} {
-        lassign [lrange [lindex $points $index] 1 2] upper_gm_id upper_id_w
+        lassign [lindex $points $index] upper_vgs - upper_id_w
         if {$upper_id_w == $id_w} {
-            return $upper_gm_id
+            return [row $device $length $corner $upper_vgs $vds $vsb]
         }
-        lassign [lrange [lindex $points $index-1] 1 2] lower_gm_id lower_id_w
+        lassign [lindex $points $index-1] lower_vgs - lower_id_w
         if {$lower_id_w < $id_w} {
             set fraction [expr {($id_w - $lower_id_w) / ($upper_id_w - $lower_id_w)}]
-            return [expr {$lower_gm_id + $fraction * ($upper_gm_id - $lower_gm_id)}]
+            set vgs [expr {$lower_vgs + $fraction * ($upper_vgs - $lower_vgs)}]
+            return [row $device $length $corner $vgs $vds $vsb]
         }
     }
     lassign [lindex $points 0] bottom_vgs bottom_gm_id bottom_id_w
     if {$bottom_id_w == $id_w} {
-        return $bottom_gm_id
+        return [row $device $length $corner $bottom_vgs $vds $vsb]
     }
     error "ID/W $id_w A/um is below $bottom_id_w A/um at the bottom of the\
            sweep, VGS $bottom_vgs V, of [describe $device $length $corner\
            $vds $vsb]"
+}
+
+# gm/ID where ID/W reaches the given value
+proc ::munvik::lookup::gm_id_at_current {device length corner id_w vds vsb} {
+    dict get [at_current $device $length $corner $id_w $vds $vsb] gm_id
 }
 
 proc ::munvik::lookup::lowest_corner {device length id_w vds vsb} {
@@ -480,7 +486,7 @@ proc ::munvik::lookup::command {arguments} {
         set row [inverse $device $length $corner $gm_id $vds $vsb]
     }
     dict for {name value} $row {
-        puts [format "%-6s %s" $name $value]
+        puts [format "%-6s %.6g" $name $value]
     }
     return 0
 }

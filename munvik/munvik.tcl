@@ -33,6 +33,11 @@ foreach concern {
     ngspice.tcl
     tables.tcl
     lookup.tcl
+    equations.tcl
+    topologies.tcl
+    topologies/telescopic.tcl
+    topologies/miller.tcl
+    topologies/symmetrical.tcl
     cells.tcl
     xschem.tcl
     layout/devices.tcl

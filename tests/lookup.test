@@ -395,12 +395,12 @@ test lookup-command-row {a gate voltage prints the row, vgs first} -setup {
         --vds 1.0 --vsb 0.2 --vgs 0.5}
 } -result 0 -output [join {
     {vgs    0.5}
-    {vds    1.0}
+    {vds    1}
     {vsb    0.2}
-    {id_w   9.68e-6}
-    {gm_id  24.0}
+    {id_w   9.68e-06}
+    {gm_id  24}
     {gm_gds 48.5}
-    {ft     2250000000.0}
+    {ft     2.25e+09}
     {gmb_gm 0.209}
     {cgg_w  1.5e-15}
     {cgd_w  6e-16}

@@ -40,6 +40,8 @@ The command line behind the Makefile is `bin/munvik`.
 | `munvik check guard_rings --gds FILE --groups FILE` | one line per guard ring and a last line PASS or FAIL |
 | `munvik tables ?--folder DIR? ?--bench?` | the tables of section 4 under `build/tables/` |
 | `munvik lookup --device D --length L --corner C --vds V --vsb V (--vgs V \| --gm_id G)` | one table row, interpolated |
+| `munvik examples ?--file FILE?` | the worked examples against their printed figures |
+| `munvik predict TOPOLOGY ?--target FILE?` | predicted against simulated operating point of every device |
 
 ## 2. Tools
 
@@ -123,7 +125,26 @@ gm/ID on the branch above its peak, for example:
     tclsh bin/munvik lookup --device pfet_01v8 --length 0.15 --corner tt_27 \
         --vds 0.9 --vsb 0 --gm_id 14
 
-## 5. Layout
+## 5. Equations and prediction
+
+The design equations of four topologies (telescopic cascode, folded cascode,
+two-stage Miller and symmetrical OTA with cascodes) are those of
+"Low-Power Analog IC Design Course, Final Report", in SI units. Two of them
+differ from the report's text. The Miller slew rate is the lesser of Itail/Cc
+and the output stage's current over CL, and the right-half-plane zero is
+gm6/(2 pi Cc). `munvik examples` recomputes the report's worked examples
+against the locked `spec/worked_examples.toml`, each within its tolerance. The
+two-stage FOM that the report states is printed as compared beside the value
+from the example's own currents and is never a pass mark.
+
+`munvik predict TOPOLOGY` sizes a topology from the tables at tt and 27 C for a
+fixed test target in `tests/cases/topologies/`, writes it as repeated fingers
+of `w=5` and runs its operating point in closed loop, as a follower with a
+level-shift source or, for the telescopic OTA, with a DC servo. It prints the
+predicted and simulated current, gm, gds and VDS of every device, and each of
+gm, ID and gds must lie within the locked `prediction.tolerance_pct` (15%).
+
+## 6. Layout
 
 Every device is drawn as fingers of 5 um, and the schematic repeats that
 finger (`W=5 nf=1` with `mult`) so that it simulates like the extracted
@@ -167,7 +188,7 @@ sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
 RC-extracted currents, loads and ratios stand beside the schematic's in
 "Munvik design review", section 4.
 
-## 6. State
+## 7. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
@@ -178,9 +199,10 @@ open and stands as a row of `signoff/pending`.
 | sizes | the first-guess core of a provisional size file, `tests/cases/provisional_sizing.tcl` |
 | guard-ring check | `munvik check guard_rings`, with its tests |
 | planted faults | layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
-| tables, equations, sizing, benches, whole OTA, hand-over views | not built yet |
+| tables, equations, worked examples, prediction check | built, with their tests |
+| sizing of the folded cascode, benches, whole OTA, hand-over views | not built yet |
 
-## 7. CI time
+## 8. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
 clone of commit 83c0d6b, which builds the tables from nothing. These runs
