@@ -19,27 +19,7 @@ namespace eval ::munvik::cells {
 # ------------------------------------------------------------------------------
 
 proc ::munvik::cells::load_sizing {path} {
-    if {![file readable $path]} {
-        error "size file $path cannot be read"
-    }
-    set interp [interp create -safe]
-    try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interp eval $text} message]} {
-            error "size file $path does not evaluate: $message"
-        }
-        if {![$interp eval {info exists sizing}]} {
-            error "size file $path sets no dict named sizing"
-        }
-        set sizing [$interp eval {set sizing}]
-    } finally {
-        interp delete $interp
-    }
-    if {[catch {dict size $sizing}]} {
-        error "size file $path: sizing is not a dict"
-    }
+    set sizing [::munvik::script_dict $path "size file" sizing]
     dict for {cell roles} $sizing {
         if {[catch {dict size $roles}]} {
             error "size file $path: cell $cell is not a dict of roles"

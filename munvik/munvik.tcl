@@ -25,6 +25,37 @@ proc ::munvik::write_file {path text} {
 }
 
 # ------------------------------------------------------------------------------
+#  Input scripts
+# ------------------------------------------------------------------------------
+# Size and target files are Tcl scripts that set one dict. They run in a safe
+# interpreter, so a file can set values but reach nothing else.
+
+proc ::munvik::script_dict {path kind name} {
+    if {![file readable $path]} {
+        error "$kind $path cannot be read"
+    }
+    set interp [interp create -safe]
+    try {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interp eval $text} message]} {
+            error "$kind $path does not evaluate: $message"
+        }
+        if {![$interp eval [list info exists $name]]} {
+            error "$kind $path sets no dict named $name"
+        }
+        set value [$interp eval [list set $name]]
+    } finally {
+        interp delete $interp
+    }
+    if {[catch {dict size $value}]} {
+        error "$kind $path: $name is not a dict"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
 #  Concerns
 # ------------------------------------------------------------------------------
 

@@ -29,27 +29,7 @@ proc ::munvik::topologies::load_target {path} {
     variable target_keys
     variable role_keys
     variable sizers
-    if {![file readable $path]} {
-        error "target file $path cannot be read"
-    }
-    set interp [interp create -safe]
-    try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interp eval $text} message]} {
-            error "target file $path does not evaluate: $message"
-        }
-        if {![$interp eval {info exists target}]} {
-            error "target file $path sets no dict named target"
-        }
-        set target [$interp eval {set target}]
-    } finally {
-        interp delete $interp
-    }
-    if {[catch {dict size $target}]} {
-        error "target file $path: target is not a dict"
-    }
+    set target [::munvik::script_dict $path "target file" target]
     foreach key $target_keys {
         if {![dict exists $target $key]} {
             error "target file $path has no $key"
