@@ -205,14 +205,16 @@ open and stands as a row of `signoff/pending`.
 ## 8. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 83c0d6b, which builds the tables from nothing. These runs
-hold no bench yet, so they are a point of the budget and not its measure.
+clone of commit 681ca61, which builds the tables from nothing and runs the
+prediction check of four topologies. These runs hold no bench yet, so they
+are a point of the budget and not its measure.
 
 | cores | how | time |
 |-------|-----|------|
-| 8 | the whole machine | 296 s |
-| 2 | pinned with `taskset -c 0,1` | 484 s |
+| 8 | the whole machine | 302 s |
+| 2 | pinned with `taskset -c 0,1` | 466 s |
 
-`make bench-tables` on the same clone and 8 workers built the 30 decks in
-170 s of wall time and 507 s of CPU time. The set holds 2,838,240 table
-points, 5,600 points per CPU second, and takes 277 MB on disk.
+`make bench-tables` on a clean clone of commit 83c0d6b, whose table code is
+that of 681ca61, built the 30 decks on 8 workers in 170 s of wall time and
+507 s of CPU time. The set holds 2,838,240 table points, 5,600 points per CPU
+second, and takes 277 MB on disk.
