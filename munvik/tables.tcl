@@ -348,8 +348,8 @@ proc ::munvik::tables::build {} {
 
     variable finished 0
     variable failures {}
-    set results [::munvik::ngspice::run_pool $runs \
-                     [list ::munvik::tables::finished [llength $runs]]]
+    ::munvik::ngspice::run_pool $runs \
+        [list ::munvik::tables::finished [llength $runs]]
     if {[llength $failures]} {
         error "[llength $failures] of [llength $runs] table decks failed:\
                [join $failures {; }]"
