@@ -117,6 +117,16 @@ proc ::munvik::topologies::at_current {target name fingers current vds vsb} {
         [dict get $entry length] [dict get $target corner] $id_w $vds $vsb
 }
 
+# The current of a role's drawn fingers at a set VGS, VDS and VSB, as a
+# mirror output draws it at its diode's gate voltage
+proc ::munvik::topologies::current_at_gate {target name fingers vgs vds vsb} {
+    set entry [role $target $name]
+    set row [::munvik::lookup::row [dict get $entry device] \
+                 [dict get $entry length] [dict get $target corner] \
+                 $vgs $vds $vsb]
+    expr {[dict get $row id_w] * $fingers * [finger_width]}
+}
+
 # ------------------------------------------------------------------------------
 #  Devices
 # ------------------------------------------------------------------------------

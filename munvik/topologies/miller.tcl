@@ -2,9 +2,9 @@
 #  miller.tcl   Two-stage Miller OTA sizing
 # ==============================================================================
 
-namespace eval ::munvik::topologies {
-    dict set ::munvik::topologies::sizers miller ::munvik::topologies::size_miller
-}
+namespace eval ::munvik::topologies {}
+
+dict set ::munvik::topologies::sizers miller ::munvik::topologies::size_miller
 
 # ------------------------------------------------------------------------------
 #  Second-stage transconductance
@@ -39,7 +39,6 @@ proc ::munvik::topologies::size_miller {target} {
     set output        [number $target output_v]
     set ccomp         [number $target ccomp_f]
     set gm            [miller_gm $target]
-    set mirror        [role $target mirror]
     set pair_current  [expr {[dict get $gm gm1] / [dict get [role $target pair] gm_id]}]
     set tail_current  [expr {2 * $pair_current}]
     set drive_current [expr {[dict get $gm gm6] / [dict get [role $target drive] gm_id]}]
@@ -62,11 +61,9 @@ proc ::munvik::topologies::size_miller {target} {
 
         set diode_row [at_current $target mirror $mirror_fingers $left $diode 0]
         set diode [dict get $diode_row vgs]
-        set mirrored [::munvik::lookup::row [dict get $mirror device] \
-                          [dict get $mirror length] [dict get $target corner] \
-                          $diode $first 0]
-        set left [expr {$tail_current
-                        / (1 + [dict get $mirrored id_w] / [dict get $diode_row id_w])}]
+        set mirrored [current_at_gate $target mirror $mirror_fingers $diode \
+                          $first 0]
+        set left [expr {$tail_current / (1 + $mirrored / $left)}]
         set right [expr {$tail_current - $left}]
 
         set right_row [at_current $target pair $pair_fingers $right \

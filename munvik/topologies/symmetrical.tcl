@@ -2,22 +2,10 @@
 #  symmetrical.tcl   Symmetrical OTA with cascodes sizing
 # ==============================================================================
 
-namespace eval ::munvik::topologies::symmetrical {
-    namespace path ::munvik::topologies
-}
+namespace eval ::munvik::topologies {}
 
 dict set ::munvik::topologies::sizers symmetrical \
     ::munvik::topologies::size_symmetrical
-
-# The current of a role's drawn fingers at a set VGS, VDS and VSB
-proc ::munvik::topologies::symmetrical::current_at_gate {target name fingers
-                                                        vgs vds vsb} {
-    set entry [role $target $name]
-    set row [::munvik::lookup::row [dict get $entry device] \
-                 [dict get $entry length] [dict get $target corner] \
-                 $vgs $vds $vsb]
-    expr {[dict get $row id_w] * $fingers * [finger_width]}
-}
 
 # Symmetrical OTA with a PMOS input pair, NMOS diode loads mirrored B times
 # into the output branches, NMOS cascodes and a PMOS wide-swing cascode
@@ -67,7 +55,7 @@ proc ::munvik::topologies::size_symmetrical {target} {
     # Output sinks hold B times the diode's fingers at the diode's VGS, so
     # their current is read at that gate and their own VDS.
     set count [expr {max(1, int(round($ratio * [dict get $load fingers])))}]
-    set branch_current [symmetrical::current_at_gate $target nmirror \
+    set branch_current [current_at_gate $target nmirror \
                             $count $load_node $sink 0]
     set output_sink [resized $target [dict create name M6 role nmirror \
         drain sink_p gate load_p source 0 body 0 fingers $count \
