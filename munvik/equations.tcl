@@ -100,6 +100,26 @@ proc ::munvik::equations::slew_miller {itail_a ccomp_f ioutput_a cload_f} {
 }
 
 # ------------------------------------------------------------------------------
+#  Supply current
+# ------------------------------------------------------------------------------
+# Each cascode branch of the folded cascode carries branch_ratio times the
+# input device's current, and each sink carries both, so the supply current
+# is that of the two sinks.
+
+proc ::munvik::equations::telescopic_supply_a {id1_a} {
+    positive id1_a
+    expr {2 * $id1_a}
+}
+
+proc ::munvik::equations::folded_cascode_currents {id1_a branch_ratio} {
+    positive id1_a branch_ratio
+    set branch_a [expr {$branch_ratio * $id1_a}]
+    set sink_a   [expr {$id1_a + $branch_a}]
+    dict create tail_a [expr {2 * $id1_a}] branch_a $branch_a sink_a $sink_a \
+        supply_a [expr {2 * $sink_a}]
+}
+
+# ------------------------------------------------------------------------------
 #  Output resistance and gain
 # ------------------------------------------------------------------------------
 
@@ -241,21 +261,27 @@ proc ::munvik::equations::figures {path} {
             [list telescopic.gm_s $gm_s_recomputed $gm_s] \
             [list telescopic.id_a $id_a_recomputed $id_a] \
             [list telescopic.fom_mhz_pf_ma \
-                 [fom_mhz_pf_per_ma $gbw_hz $cload_f [expr {2 * $id_a_recomputed}]] \
+                 [fom_mhz_pf_per_ma $gbw_hz $cload_f \
+                      [telescopic_supply_a $id_a_recomputed]] \
                  $fom_mhz_pf_ma]
-        set telescopic_total_a [expr {2 * $id_a}]
+        set example_id1_a $id_a_recomputed
     }
 
     # Folded cascode
-    # The file holds only the current ratio, so the report's printed total
-    # is kept here. The total is formed from the printed telescopic current,
-    # so that this line checks the ratio and not the telescopic rounding
-    # again. From "Low-Power Analog IC Design Course, Final Report", section
-    # "Telescopic and folded cascode OTAs", design examples.
+    # The example keeps the telescopic input stage and runs each cascode
+    # branch at the input device's current, so both totals are formed from
+    # the recomputed input current. From "Low-Power Analog IC Design Course,
+    # Final Report", section "Telescopic and folded cascode OTAs", design
+    # examples, which prints 480 uA.
+    set folded_branch_ratio    1.0
     set folded_total_printed_a 480e-6
-    lappend rows [list folded_cascode.total_a \
-        [expr {[dict get $example folded_cascode current_ratio] * $telescopic_total_a}] \
-        $folded_total_printed_a]
+    set folded_total_a [dict get [folded_cascode_currents $example_id1_a \
+                                      $folded_branch_ratio] supply_a]
+    lappend rows \
+        [list folded_cascode.total_a $folded_total_a $folded_total_printed_a] \
+        [list folded_cascode.current_ratio \
+             [expr {$folded_total_a / [telescopic_supply_a $example_id1_a]}] \
+             [dict get $example folded_cascode current_ratio]]
 
     # Two-stage Miller
     dict with example two_stage_miller {

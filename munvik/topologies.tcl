@@ -175,10 +175,12 @@ proc ::munvik::topologies::size_folded_cascode {target} {
     set output [number $target output_v]
     set gm1    [::munvik::equations::gm_one_stage_s [number $target gbw_hz] \
                     [number $target cload_f]]
-    set pair_current   [expr {$gm1 / [dict get [role $target pair] gm_id]}]
-    set branch_current [expr {[number $target branch_ratio] * $pair_current}]
-    set sink_current   [expr {$pair_current + $branch_current}]
-    set tail_current   [expr {2 * $pair_current}]
+    set pair_current [expr {$gm1 / [dict get [role $target pair] gm_id]}]
+    set currents [::munvik::equations::folded_cascode_currents $pair_current \
+                      [number $target branch_ratio]]
+    set branch_current [dict get $currents branch_a]
+    set sink_current   [dict get $currents sink_a]
+    set tail_current   [dict get $currents tail_a]
     set fold   [number $target sink_vds]
     set upper  [expr {$vdd - [number $target mirror_vsd]}]
 
@@ -455,12 +457,20 @@ proc ::munvik::topologies::command {arguments} {
         }
         set path $value
     }
-    set result [predict $path [file join $::munvik::root build predict $topology]]
+    set folder [run_folder $topology]
+    set result [predict $path $folder]
     puts [dict get $result report]
     if {[llength [dict get $result misses]]} {
         puts "predict: [dict get $result topology] misses: [join [dict get $result misses] {; }]"
+        puts "predict: deck and log kept in $folder"
         return 1
     }
+    file delete -force $folder
     puts "predict: [dict get $result topology] within the tolerance"
     return 0
+}
+
+# The runner empties its folder first, so each process gets its own.
+proc ::munvik::topologies::run_folder {topology} {
+    file join $::munvik::root build predict $topology.[pid]
 }

@@ -155,6 +155,28 @@ test equations-miller-gm6-rule {gm6 is gm1 times 4 CL over Cc} -body {
 } -result agree
 
 # ------------------------------------------------------------------------------
+#  Supply current
+# ------------------------------------------------------------------------------
+
+test equations-telescopic-supply {telescopic supply is both input devices} -body {
+    near [call telescopic_supply_a 120e-6] 240e-6
+} -result agree
+
+test equations-folded-currents {folded cascode tail, branch, sink and supply} -body {
+    # ID1 100 uA, branch 0.6 x 100 = 60 uA, sink 160 uA, tail 200 uA
+    # supply: tail 200 + two branches 120 = two sinks 320 uA
+    set currents [call folded_cascode_currents 100e-6 0.6]
+    lmap {key value} {tail_a 200e-6 branch_a 60e-6 sink_a 160e-6 supply_a 320e-6} {
+        list $key [near [dict get $currents $key] $value]
+    }
+} -result {{tail_a agree} {branch_a agree} {sink_a agree} {supply_a agree}}
+
+test equations-folded-ratio-one {equal branch current doubles the telescopic supply} -body {
+    set currents [call folded_cascode_currents 120e-6 1]
+    near [expr {[dict get $currents supply_a] / [call telescopic_supply_a 120e-6]}] 2.0
+} -result agree
+
+# ------------------------------------------------------------------------------
 #  Figure of merit
 # ------------------------------------------------------------------------------
 
@@ -210,5 +232,15 @@ test equations-zero-bias {a FOM at zero bias current is refused} -body {
     call fom_mhz_pf_per_ma 10e6 20e-12 0.0
 } -returnCodes error \
   -result {fom_mhz_pf_per_ma: ibias_a must be a positive number, not '0.0'}
+
+test equations-zero-branch {a branch ratio of zero is refused} -body {
+    call folded_cascode_currents 100e-6 0
+} -returnCodes error \
+  -result {folded_cascode_currents: branch_ratio must be a positive number, not '0'}
+
+test equations-garbled-input-current {an input current with a unit suffix is refused} -body {
+    call folded_cascode_currents 100u 1
+} -returnCodes error \
+  -result {folded_cascode_currents: id1_a must be a positive number, not '100u'}
 
 cleanupTests

@@ -80,13 +80,13 @@ proc failed_names {output} {
 
 test examples-locked-pass {every judged figure of the locked file passes} -body {
     ::munvik::equations::examples $locked
-} -match glob -output {*0 of 6 figures failed*} -result 0
+} -match glob -output {*0 of 7 figures failed*} -result 0
 
 test examples-locked-verdicts {verdicts of the locked file} -body {
     verdicts $locked
 } -result {{telescopic.gm_s pass} {telescopic.id_a pass}\
            {telescopic.fom_mhz_pf_ma pass} {folded_cascode.total_a pass}\
-           {two_stage_miller.gm6_min_s pass} {symmetrical.gm_s pass}\
+           {folded_cascode.current_ratio pass} {two_stage_miller.gm6_min_s pass} {symmetrical.gm_s pass}\
            {two_stage_miller.fom_mhz_pf_ma compared}}
 
 test examples-telescopic-gm {telescopic gm is 2 pi GBW CL} -body {
@@ -111,10 +111,19 @@ test examples-telescopic-fom {telescopic FOM takes both input devices as Ibias} 
         [near [dict get $row difference_pct] -4.4688209]
 } -result {agree agree}
 
-test examples-folded-total {folded cascode total is the ratio times the printed telescopic total} -body {
-    # 2 x (2 x 120e-6) = 480e-6 A, the report's 480 uA
+test examples-folded-total {folded cascode total is both sinks at the input current plus the branch} -body {
+    # 2 x (125.66371 + 125.66371) uA = 502.65482 uA, printed 480 uA
+    # (502.65482 - 480) / 480 = +4.72%
     set row [figure $locked folded_cascode.total_a]
-    list [near [dict get $row recomputed] 480e-6] [near [dict get $row printed] 480e-6]
+    list [near [dict get $row recomputed] 502.65482e-6] \
+        [near [dict get $row printed] 480e-6] \
+        [near [dict get $row difference_pct] 4.7197551]
+} -result {agree agree agree}
+
+test examples-folded-ratio {folded cascode takes twice the telescopic current} -body {
+    # 502.65482 uA over 2 x 125.66371 uA
+    set row [figure $locked folded_cascode.current_ratio]
+    list [near [dict get $row recomputed] 2.0] [near [dict get $row printed] 2]
 } -result {agree agree}
 
 test examples-miller-gm6-min {two-stage gm6,min follows the report's equation (15)} -body {
@@ -149,7 +158,7 @@ test examples-miller-fom-line {the two-stage FOM line says compared} -body {
 test examples-miller-fom-not-counted {a stated FOM far from the recomputed one fails nothing} -body {
     list [::munvik::equations::examples [case stated_fom_far]] \
         [dict get [figure [case stated_fom_far] two_stage_miller.fom_mhz_pf_ma] verdict]
-} -match glob -output {*two_stage_miller.fom_mhz_pf_ma*compared*0 of 6 figures failed*} \
+} -match glob -output {*two_stage_miller.fom_mhz_pf_ma*compared*0 of 7 figures failed*} \
   -result {0 compared}
 
 # ------------------------------------------------------------------------------
@@ -161,19 +170,19 @@ test examples-miller-fom-not-counted {a stated FOM far from the recomputed one f
 
 test examples-past-tolerance-plus {a figure 5.1% above the printed one fails} -body {
     ::munvik::equations::examples [case past_tolerance_plus]
-} -match glob -output {*telescopic.gm_s*+5.10*FAIL*1 of 6 figures failed*} -result 1
+} -match glob -output {*telescopic.gm_s*+5.10*FAIL*1 of 7 figures failed*} -result 1
 
 test examples-inside-tolerance-plus {a figure 4.9% above the printed one passes} -body {
     ::munvik::equations::examples [case inside_tolerance_plus]
-} -match glob -output {*telescopic.gm_s*+4.90*pass*0 of 6 figures failed*} -result 0
+} -match glob -output {*telescopic.gm_s*+4.90*pass*0 of 7 figures failed*} -result 0
 
 test examples-past-tolerance-minus {a figure 5.1% below the printed one fails} -body {
     ::munvik::equations::examples [case past_tolerance_minus]
-} -match glob -output {*telescopic.gm_s*-5.10*FAIL*1 of 6 figures failed*} -result 1
+} -match glob -output {*telescopic.gm_s*-5.10*FAIL*1 of 7 figures failed*} -result 1
 
 test examples-inside-tolerance-minus {a figure 4.9% below the printed one passes} -body {
     ::munvik::equations::examples [case inside_tolerance_minus]
-} -match glob -output {*telescopic.gm_s*-4.90*pass*0 of 6 figures failed*} -result 0
+} -match glob -output {*telescopic.gm_s*-4.90*pass*0 of 7 figures failed*} -result 0
 
 # ------------------------------------------------------------------------------
 #  Missing and garbled input
@@ -231,11 +240,13 @@ test examples-command-usage {munvik examples refuses an unknown option} -body {
 } -result 2
 
 # ------------------------------------------------------------------------------
-#  Missing 2 pi fault
+#  Planted equation faults
 # ------------------------------------------------------------------------------
-# Both runs use a copy of the package. Without 2 pi the one-stage gm comes out
-# 2 pi too low, which fails the telescopic gm, ID and FOM and, through the
-# same equation, the symmetrical gm.
+# Every run uses a copy of the package. Without 2 pi the one-stage gm comes out
+# 2 pi too low, which fails the telescopic gm, ID and FOM, the folded
+# cascode's total, which is formed from the same input current, and, through
+# the same equation, the symmetrical gm. The folded cascode's current ratio
+# is independent of gm and still passes.
 
 proc copy_run {name patch} {
     set copy [file join $::work $name]
@@ -268,6 +279,12 @@ test examples-fault-unpatched {an unpatched copy passes} -body {
 
 test examples-fault-two-pi {a copy without the one-stage 2 pi fails} -body {
     copy_run two_pi [file join $root tests faults gbw_two_pi.patch]
-} -result {1 {telescopic.gm_s telescopic.id_a telescopic.fom_mhz_pf_ma symmetrical.gm_s}}
+} -result {1 {telescopic.gm_s telescopic.id_a telescopic.fom_mhz_pf_ma folded_cascode.total_a symmetrical.gm_s}}
+
+# Half the branch current gives 3 x 125.66371 = 376.99 uA against the printed
+# 480 uA (-21.5%) and a ratio of 1.5 against 2 (-25%).
+test examples-fault-folded-branch {a copy with the branch current halved fails} -body {
+    copy_run folded_branch [file join $root tests faults folded_branch_half.patch]
+} -result {1 {folded_cascode.total_a folded_cascode.current_ratio}}
 
 cleanupTests

@@ -121,9 +121,35 @@ test topologies-misses-limit {a ratio just past the tolerance misses} -body {
     ::munvik::topologies::misses [list $inside $past] 0.15
 } -result {{past gds ratio 1.151}}
 
+test topologies-misses-low {a ratio of 0.80 misses low} -body {
+    set low [entry_of low {1 1 1} {0.80 1 1}]
+    ::munvik::topologies::misses [list $low] 0.15
+} -result {{low id ratio 0.800}}
+
+test topologies-misses-low-limit {a ratio just below the tolerance misses} -body {
+    set inside [entry_of inside {1 1 1} {0.851 1 1}]
+    set past   [entry_of past   {1 1 1} {1 0.849 1}]
+    ::munvik::topologies::misses [list $inside $past] 0.15
+} -result {{past gm ratio 0.849}}
+
+test topologies-ratio-negative {a negative predicted current fails} -body {
+    ::munvik::topologies::ratio [entry_of negative {-1e-6 1 1} {1e-6 1 1}] id
+} -returnCodes error -result {negative predicted id is -1e-6}
+
+test topologies-ratio-zero {a predicted gds of zero fails} -body {
+    ::munvik::topologies::ratio [entry_of zero {1 1 0} {1 1 1}] gds
+} -returnCodes error -result {zero predicted gds is 0}
+
 test topologies-tolerance {the tolerance is the locked 15 %} -body {
     ::munvik::topologies::tolerance
 } -result 0.15
+
+test topologies-report-tolerance {the report's last line prints the locked tolerance} -body {
+    set entry [entry_of M1 {100e-6 1e-3 5e-6} {101e-6 0.99e-3 5.2e-6}]
+    set report [::munvik::topologies::report folded_cascode [list $entry] \
+                    [::munvik::topologies::tolerance]]
+    lindex [split $report \n] end
+} -match regexp -result {^folded_cascode +worst gds +ratio 1\.040 \(M1\), tolerance 15 %$}
 
 # ------------------------------------------------------------------------------
 #  Folded cascode
@@ -140,6 +166,53 @@ foreach device {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11} {
         ::munvik::topologies::misses [list $entry] [dict get $result tolerance]
     } -result {}
 }
+
+# The supply is the tail and both mirror branches. At a branch ratio of 1 it
+# is twice the tail, as in the report's folded-cascode example, and at 0.6 it
+# is 1.6 times the tail.
+proc supply_over_tail {path} {
+    set sized [::munvik::topologies::size [::munvik::topologies::load_target $path]]
+    set current [dict create]
+    foreach device [dict get $sized devices] {
+        dict set current [dict get $device name] [dict get $device current]
+    }
+    dict with current {
+        list [format %.6f [expr {($M3 + $M8 + $M9) / $M3}]] \
+            [format %.6f [expr {($M4 + $M5) / $M3}]] \
+            [format %.6f [expr {$M8 / $M1}]]
+    }
+}
+
+test topologies-folded_cascode-supply {supply is twice the tail at equal branch current} -body {
+    supply_over_tail $target
+} -result {2.000000 2.000000 1.000000}
+
+test topologies-folded_cascode-supply-ratio {supply follows the branch ratio} -body {
+    supply_over_tail [target_copy branch_ratio {{branch_ratio  1.0} {branch_ratio  0.6}}]
+} -result {1.600000 1.600000 0.600000}
+
+# Each process runs in a folder of its own, so two runs of one topology can
+# share the build folder.
+test topologies-predict-together {two predict runs of one topology at once} -body {
+    set command [list [info nameofexecutable] [file join $root bin munvik] \
+                     predict folded_cascode]
+    set channels [lmap k {1 2} {open |[list {*}$command < /dev/null 2>@1] r}]
+    set results {}
+    foreach channel $channels {
+        set output [read $channel]
+        set status 0
+        if {[catch {close $channel} message]} {
+            set status "failed: $message"
+        }
+        lappend results [list $status [lindex [split [string trim $output] \n] end]]
+    }
+    return $results
+} -result {{0 {predict: folded_cascode within the tolerance}}\
+           {0 {predict: folded_cascode within the tolerance}}}
+
+test topologies-predict-folder {a predict run's folder names its process} -body {
+    file tail [::munvik::topologies::run_folder folded_cascode]
+} -result folded_cascode.[pid]
 
 # A copy with the tail's fingers doubled draws twice the tail current, and
 # held against the original prediction it must miss.
