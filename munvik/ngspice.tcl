@@ -212,13 +212,17 @@ proc ::munvik::ngspice::start {pool run} {
     file delete -force $folder
     file mkdir $folder
     ::munvik::write_file [file join $folder $deck] [dict get $run text]
+    set spiceinit [file join $folder .spiceinit]
     if {[dict get $run init] eq "kit"} {
         set source [init_file]
-        if {[catch {file copy -force $source [file join $folder .spiceinit]} \
-                 message]} {
+        if {[catch {file copy -force $source $spiceinit} message]} {
             error "the kit's ngspice init file $source cannot be copied into\
                    $folder: $message"
         }
+    } else {
+        # A folder without .spiceinit lets ngspice read the one in HOME, so a
+        # plain run gets a file that holds a comment only.
+        ::munvik::write_file $spiceinit "* plain run without the kit's init\n"
     }
     set output [open [file join $folder $log] w]
     fconfigure $output -translation binary

@@ -49,6 +49,13 @@ proc stored_rows {path} {
     }
 }
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Sign changes of gm/ID less the wanted value along a curve
 proc crossings {points wanted} {
     set count 0
@@ -578,5 +585,54 @@ test lookup-real-floor-refuses {between the floor's value and 21 fails} -setup {
     set wanted [expr {([dict get $peak gm_id] + $bottom) / 2}]
     ::munvik::lookup::inverse pfet_01v8 0.18 ss_125 $wanted 0.9 0
 } -returnCodes error -match glob -result {wanted gm/ID * is above the peak *}
+
+# ------------------------------------------------------------------------------
+#  Closed output
+# ------------------------------------------------------------------------------
+# bin/munvik reads the built tables here. The first run gives head its line,
+# and the printf loop runs until head has exited, so the second run always
+# writes into a pipe without a reader rather than racing head.
+
+set pipe_script {
+    trap '' PIPE
+    tclsh=$1 program=$2 errors=$3 status=$4
+    shift 4
+    {
+        "$tclsh" "$program" lookup "$@"
+        while printf '\n' 2> /dev/null; do :; done
+        "$tclsh" "$program" lookup "$@"
+        echo $? > "$status"
+    } 2> "$errors" | head -1
+}
+set pipe_arguments {--device pfet_01v8 --length 0.15 --corner tt_27 --vds 0.9
+                    --vsb 0 --gm_id 14}
+
+test lookup-command-head {a lookup piped into head -1 ends quietly} -setup {
+    use_built
+} -body {
+    set errors [file join $work head_stderr.txt]
+    set status [file join $work head_status.txt]
+    file delete $errors $status
+    set first [exec sh -c $pipe_script sh [info nameofexecutable] \
+                   [file join $root bin munvik] $errors $status \
+                   {*}$pipe_arguments]
+    set row [::munvik::lookup::inverse pfet_01v8 0.15 tt_27 14 0.9 0]
+    list [expr {$first eq [format "%-6s %.6g" vgs [dict get $row vgs]]
+                ? "first line" : $first}] \
+        [string trim [read_file $errors]] [string trim [read_file $status]]
+} -result {{first line} {} 141}
+
+test lookup-command-full {a write error other than a closed pipe is reported} -setup {
+    use_built
+} -body {
+    set errors [file join $work full_stderr.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $root bin munvik] \
+                    lookup {*}$pipe_arguments > /dev/full 2> $errors} \
+             output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string trim [read_file $errors]]
+} -result {1 {munvik: error writing "stdout": no space left on device}}
 
 cleanupTests

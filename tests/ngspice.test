@@ -138,13 +138,16 @@ test ngspice-divider {a divider deck prints its values with the kit's init} -bod
             [read_text [file join $folder deck.log]]]
 } -result {0.7500 -0.00025 {.spiceinit deck.cir deck.log} 1 1 1}
 
-test ngspice-init-none {a run without init writes no .spiceinit and runs plain} -body {
+test ngspice-init-none {a run without init gets a .spiceinit of one comment\
+        and runs plain} -body {
     set run [case_run plain divider values {v(mid)} init none]
     set values [::munvik::ngspice::run $run]
-    list $values [file exists [file join [folder plain] .spiceinit]] \
+    set lines [split [string trim [read_text \
+        [file join [folder plain] .spiceinit]]] \n]
+    list $values [llength $lines] [string match {\**} [lindex $lines 0]] \
         [regexp {No compatibility mode selected} \
             [read_text [file join [folder plain] deck.log]]]
-} -result {{v(mid) 7.500000e-01} 0 1}
+} -result {{v(mid) 7.500000e-01} 1 1 1}
 
 test ngspice-error-line {an error line in the log fails the run with its log path} -body {
     failure_of {
@@ -287,6 +290,36 @@ test ngspice-spinit-unreadable {a spinit that cannot be read refuses to start} -
     restore_env
 } -result "ngspice runs refused to start: the kit's ngspice init file\
     [file join $work folder_kit sky130A libs.tech ngspice spinit] cannot be read"
+
+# ngspice reads .spiceinit from HOME when the run folder has none. The one
+# placed there echoes a marker and selects the ps mode, which fails the note
+# check of both inits. The bare run shows that ngspice does read it.
+test ngspice-home-init {a .spiceinit in HOME changes neither a plain nor a\
+        kit run} -setup {
+    save_env
+    set ::env(MUNVIK_JOBS) 2
+    set home [file join $work home]
+    file mkdir $home [folder bare_home]
+    file copy -force [file join $cases home.spiceinit] \
+        [file join $home .spiceinit]
+    set ::env(HOME) $home
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
+} -body {
+    set bare [exec sh -c {cd "$1" && ngspice -b "$2" < /dev/null 2>&1} \
+                  sh [folder bare_home] [file join $cases divider.cir]]
+    set runs [list \
+        [case_run home_none divider values {v(mid)} init none] \
+        [case_run home_kit  divider values {v(mid)} init kit]]
+    set values [::munvik::ngspice::run_all $runs]
+    list [regexp {home init was read} $bare] $values \
+        [regexp {home init was read} [read_text \
+            [file join [folder home_none] deck.log]]] \
+        [regexp {home init was read} [read_text \
+            [file join [folder home_kit] deck.log]]]
+} -cleanup {
+    restore_env
+} -result {1 {home_none {v(mid) 7.500000e-01} home_kit {v(mid) 7.500000e-01}}\
+    0 0}
 
 # One device of 80 fingers of 5 um against 80 devices of one finger each, at
 # L = 0.15 um, VGS = 0.6 V and VDS = 0.9 V. Each finger has the diffusion of a

@@ -131,6 +131,19 @@ proc drain_deck {device} {
     return "[join $lines \n]\n"
 }
 
+# Gate capacitance with drain, source and bulk held, from an AC run at 1 MHz
+proc gate_deck {device} {
+    set sign [sign_of $device]
+    set lines [deck_head "$device gate capacitance"]
+    lappend lines [device_line $device Xm1 d g [dict get $::point length]] \
+        "Vd d 0 [expr {$sign * [dict get $::point vds]}]" \
+        "Vg g 0 [expr {$sign * [dict get $::point vgs]}] ac 1" \
+        "" .control "set num_threads=1" "ac lin 1 1meg 1meg" \
+        "let gate_f = abs(imag(i(vg))) / (2 * pi * 1e6)" \
+        "print gate_f" .endc .end
+    return "[join $lines \n]\n"
+}
+
 # Eighty repeated fingers on one drain source
 proc fingers_deck {device} {
     set sign [sign_of $device]
@@ -154,7 +167,8 @@ proc simulations {} {
     set runs {}
     foreach device $::munvik::tables::devices {
         foreach {kind values} {op {id_a gm_s gds_s} gain {unity_hz}
-                               drain {drain_f} fingers {fingers_a}} {
+                               drain {drain_f} gate {gate_f}
+                               fingers {fingers_a}} {
             lappend runs [dict create name [list $device $kind] \
                 folder [file join $::work $device $kind] \
                 text [${kind}_deck $device] values $values]
@@ -259,6 +273,13 @@ foreach device $::munvik::tables::devices {
         within $second $table 0.10
     } -result agree
 
+    test tables-$device-gate "$device table Cgg agrees with an AC run" -body {
+        set table [expr {[dict get [stored_row $device] cgg_w] * $::width}]
+        set second [simulated $device gate gate_f]
+        puts [format "%-9s gate   table %12.6g  AC %12.6g F" $device $table $second]
+        within $second $table 0.03
+    } -result agree
+
     test tables-$device-fingers "$device one finger times $fingers agrees with $fingers fingers" -body {
         set table [expr {[dict get [stored_row $device] id_w] * $::width * $::fingers}]
         set second [simulated $device fingers fingers_a]
@@ -273,9 +294,14 @@ foreach device $::munvik::tables::devices {
 # ------------------------------------------------------------------------------
 # The patch leaves the overlaps out of Cgg, as ngspice's cgg does. Applied to
 # a copy of the package, the copy's ft at the compared point must stand more
-# than 10% from the current gain.
+# than 10% from the current gain, and its Cgg more than 3% from the AC run.
 
-proc patched_ft {device} {
+# Table row of the patched copy at the compared point, formed once per device
+proc patched_row {device} {
+    global patched_rows
+    if {[info exists patched_rows($device)]} {
+        return $patched_rows($device)
+    }
     set copy [file join $::work patched]
     file delete -force $copy
     file mkdir $copy
@@ -308,19 +334,36 @@ proc patched_ft {device} {
     set channel [open $script w]
     puts $channel [list lappend auto_path $copy]
     puts $channel "package require munvik"
-    puts $channel "puts \[lindex \[::munvik::tables::table_row [list $raw] $::width\] 3\]"
+    puts $channel "puts \[::munvik::tables::table_row [list $raw] $::width\]"
     close $channel
-    exec [info nameofexecutable] $script
+    set row [exec [info nameofexecutable] $script]
+    if {[llength $row] != 8} {
+        error "patched copy gives the row '$row', not 8 values"
+    }
+    set patched_rows($device) $row
 }
 
 test tables-overlap-fault {ft without the overlaps stands apart from the current gain} -body {
     set result {}
     foreach device $::munvik::tables::devices {
-        set patched [patched_ft $device]
+        set patched [lindex [patched_row $device] 3]
         set unity [simulated $device gain unity_hz]
         puts [format "%-9s ft without overlaps %12.6g  |id/ig| = 1 at %12.6g Hz" \
                   $device $patched $unity]
         lappend result [within $unity $patched 0.10]
+    }
+    lmap verdict $result {expr {$verdict eq "agree" ? "agree" : "told apart"}}
+} -result {{told apart} {told apart}}
+
+test tables-overlap-fault-gate {Cgg without the overlaps stands apart from the\
+        AC run} -body {
+    set result {}
+    foreach device $::munvik::tables::devices {
+        set patched [expr {[lindex [patched_row $device] 5] * $::width}]
+        set second [simulated $device gate gate_f]
+        puts [format "%-9s Cgg without overlaps %12.6g  AC %12.6g F" \
+                  $device $patched $second]
+        lappend result [within $second $patched 0.03]
     }
     lmap verdict $result {expr {$verdict eq "agree" ? "agree" : "told apart"}}
 } -result {{told apart} {told apart}}

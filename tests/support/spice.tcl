@@ -384,7 +384,8 @@ proc ::spice::capacitance_deck {title subckt cell ports biases port} {
 # ------------------------------------------------------------------------------
 # Runs go through the package's runner. The kit mode copies the kit's init
 # file beside the deck, under which ngspice splits a device with nf into its
-# fingers, and the plain mode runs without it.
+# fingers. The plain mode runs without it, from an init file of one comment,
+# so a .spiceinit in HOME reaches neither.
 
 # Runs decks side by side. Each entry of runs is a dict of folder, mode (kit
 # or plain), text and either probes (ports whose source current the deck
