@@ -98,6 +98,40 @@ test gds-3.2 {zero padding after ENDLIB is accepted} -body {
     dict keys [dict get [::munvik::check::gds::read [gds_path padded]] structures]
 } -result top
 
+# Library of one box with the given element bytes put before its ENDSTR
+proc with_element {element} {
+    set bytes [library_bytes top {{rect 65/44 0 0 1 1}}]
+    return [string range $bytes 0 end-8]$element[string range $bytes end-7 end]
+}
+
+# Text records in the order KLayout writes them, PRESENTATION a bit array
+proc text_records {presentation} {
+    set record ::munvik::test::gds::record
+    list [$record TEXT][$record LAYER 68][$record TEXTTYPE 5] $presentation \
+        [$record STRANS 0][$record MAG 0.5][$record XY {-1250 340}][$record \
+        STRING vbn][$record ENDEL]
+}
+
+test gds-3.3 {a text with a bit-array PRESENTATION reads back} -body {
+    lassign [text_records [::munvik::test::gds::record PRESENTATION 5]] \
+        head presentation tail
+    binary scan $presentation SucucuSu length code type flags
+    write_bytes presentation [with_element $head$presentation$tail]
+    set library [::munvik::check::gds::read [gds_path presentation]]
+    list [format 0x%02x $code] $type $flags \
+        [dict get [::munvik::check::gds::structure $library top] texts]
+} -result {0x17 1 5 {{68 5 -1250 340 vbn}}}
+
+set four_byte_presentation [binary format SSI 8 0x1703 5]
+set four_byte_text [with_element [join [text_records $four_byte_presentation] {}]]
+set presentation_at [string first $four_byte_presentation $four_byte_text]
+
+test gds-3.4 {a PRESENTATION of data type 3 fails} -body {
+    write_bytes presentation_int4 $four_byte_text
+    ::munvik::check::gds::read [gds_path presentation_int4]
+} -returnCodes error -match glob -result "GDS file */presentation_int4.gds:\
+    PRESENTATION record at byte $presentation_at has data type 3, not 1"
+
 # ------------------------------------------------------------------------------
 #  Enclosure
 # ------------------------------------------------------------------------------
@@ -535,6 +569,16 @@ test input-2.13 {a box narrower than one database unit fails} -body {
     failure [gds_path pair_record] [record sub_unit_width]
 } -result 1 -match glob \
   -output "*group input_pair box '3 0 3.0004 4' is narrower than one database unit of the GDS*"
+
+test input-2.14 {a box holding a word fails} -body {
+    ::munvik::check::guard_rings::read_record [record word_box]
+} -returnCodes error -match glob \
+  -result "groups record */word_box.groups: group input_pair box '0 0 6 x' is not four numbers"
+
+test input-2.15 {a box of three numbers fails} -body {
+    failure [gds_path pair_record] [record three_box]
+} -result 1 -match glob \
+  -output "*group input_pair box '0 0 6' is not four numbers\n*"
 
 test input-2.7 {a kind without a ring list fails} -body {
     failure [gds_path pair_record] [record unknown_kind]

@@ -538,6 +538,24 @@ test layout-cuts-garbled {a garbled via record fails} -body {
     via_records $path
 } -returnCodes error -match glob -result {*line 1 is not parsed: via2 tail many*}
 
+# Cut counts of the emitter
+test layout-cuts-needed {200 uA takes 3 via1 cuts and 2 via2 cuts} -body {
+    list [::munvik::layout::cuts_needed via1 200e-6] \
+        [::munvik::layout::cuts_needed via2 200e-6]
+} -result {3 2}
+
+test layout-cuts-needed-via1 {via1 cuts step past each 96.67 uA} -body {
+    lmap current {96.66e-6 96.7e-6 290e-6 290.3e-6} {
+        ::munvik::layout::cuts_needed via1 $current
+    }
+} -result {1 2 3 4}
+
+test layout-cuts-needed-via2 {via2 cuts step past each 160 uA} -body {
+    lmap current {160e-6 160.2e-6 320e-6 320.3e-6} {
+        ::munvik::layout::cuts_needed via2 $current
+    }
+} -result {1 2 2 3}
+
 # ------------------------------------------------------------------------------
 #  Refused inputs
 # ------------------------------------------------------------------------------

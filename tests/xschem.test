@@ -548,6 +548,196 @@ test xschem-8.12 "a HOME without .xschem is given one" -setup {
 } -result {1 {input_pair {inp inn fold_p fold_n tail vss}}}
 
 # ------------------------------------------------------------------------------
+#  Symbol pins
+# ------------------------------------------------------------------------------
+# The body is the rectangle of the layer 4 outline, and a lead is any other
+# line. Each pin box must be 5 by 5 around the outer end of one lead that
+# runs straight to the body edge without entering the body.
+
+proc read_symbol {path} {
+    set outline {}
+    set boxes   {}
+    set leads   {}
+    set number  0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string match {B *} $line]} {
+            if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{([^\}]*)\}$} $line \
+                      -> x1 y1 x2 y2 attributes]} {
+                error "symbol $path line $number is not a pin box: $line"
+            }
+            lappend boxes [list $x1 $y1 $x2 $y2 $attributes]
+        } elseif {[string match {L *} $line]} {
+            if {![regexp {^L (\d+) (\S+) (\S+) (\S+) (\S+) \{[^\}]*\}$} $line \
+                      -> layer x1 y1 x2 y2]} {
+                error "symbol $path line $number is not a line: $line"
+            }
+            if {$layer == 4} {
+                lappend outline $x1 $y1 $x2 $y2
+            } else {
+                lappend leads [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    if {[llength $outline] != 16} {
+        error "symbol $path has [expr {[llength $outline] / 4}] outline\
+               lines, not 4"
+    }
+    if {![llength $boxes]} {
+        error "symbol $path holds no pin box"
+    }
+    set xs [lmap {x y} $outline {set x}]
+    set ys [lmap {x y} $outline {set y}]
+    set body [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                  [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    dict create body $body boxes $boxes leads $leads
+}
+
+proc attribute {attributes key} {
+    foreach word $attributes {
+        if {[string match $key=* $word]} {
+            return [string range $word [string length $key=] end]
+        }
+    }
+    return {}
+}
+
+# Whether a segment reaches into the open span b1..b2 along one axis
+proc reaches {a1 a2 b1 b2} {
+    if {$a1 == $a2} {
+        return [expr {$a1 > $b1 && $a1 < $b2}]
+    }
+    expr {min(max($a1, $a2), $b2) > max(min($a1, $a2), $b1)}
+}
+
+proc on_edge {x y body} {
+    lassign $body bx1 by1 bx2 by2
+    expr {(($x == $bx1 || $x == $bx2) && $y >= $by1 && $y <= $by2)
+          || (($y == $by1 || $y == $by2) && $x >= $bx1 && $x <= $bx2)}
+}
+
+proc point {x y} {
+    format "(%g, %g)" $x $y
+}
+
+proc pin_problems {path} {
+    set symbol [read_symbol $path]
+    set body [dict get $symbol body]
+    lassign $body bx1 by1 bx2 by2
+    set problems {}
+    foreach box [dict get $symbol boxes] {
+        lassign $box x1 y1 x2 y2 attributes
+        set pin [attribute $attributes name]
+        set width  [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
+        if {$width != 5 || $height != 5} {
+            lappend problems [format "pin %s box is %g by %g, not 5 by 5" \
+                                  $pin $width $height]
+        }
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$x >= $bx1 && $x <= $bx2 && $y >= $by1 && $y <= $by2} {
+            lappend problems "pin $pin box centre [point $x $y] is not\
+                outside the body"
+        }
+
+        # Lead from the box centre
+        set found 0
+        foreach lead [dict get $symbol leads] {
+            lassign $lead ax ay bx by
+            if {$ax == $x && $ay == $y} {
+                lassign [list $bx $by] ex ey
+            } elseif {$bx == $x && $by == $y} {
+                lassign [list $ax $ay] ex ey
+            } else {
+                continue
+            }
+            set found 1
+            if {$ex != $x && $ey != $y} {
+                lappend problems "pin $pin lead from [point $x $y] to\
+                    [point $ex $ey] is not straight"
+            } elseif {![on_edge $ex $ey $body]} {
+                lappend problems "pin $pin lead from [point $x $y] ends at\
+                    [point $ex $ey], off the body edge"
+            } elseif {[reaches $x $ex $bx1 $bx2] && [reaches $y $ey $by1 $by2]} {
+                lappend problems "pin $pin lead from [point $x $y] crosses\
+                    the body"
+            }
+        }
+        if {!$found} {
+            lappend problems "pin $pin has no lead from [point $x $y]"
+        }
+    }
+    return $problems
+}
+
+# Name, direction and body side of each pin box
+proc pin_table {path} {
+    set symbol [read_symbol $path]
+    lassign [dict get $symbol body] bx1 by1 bx2 by2
+    lmap box [dict get $symbol boxes] {
+        lassign $box x1 y1 x2 y2 attributes
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set side [expr {$x < $bx1 ? "left" : $x > $bx2 ? "right"
+                        : $y < $by1 ? "top" : $y > $by2 ? "bottom" : "inside"}]
+        list [attribute $attributes name] [attribute $attributes dir] $side
+    }
+}
+
+# Writes the symbol of a cell and gives its path
+proc symbol_of {size cell} {
+    set directory [file join $::work symbols $size]
+    file mkdir $directory
+    set path [file join $directory $cell.sym]
+    ::munvik::xschem::write_symbol [description_of $size $cell] $path
+    return $path
+}
+
+set number 0
+foreach size $sizes {
+    foreach cell {input_pair sink_mirror} {
+        test xschem-9.[incr number] "$size $cell pin boxes 5 by 5 on lead ends" \
+        -body {
+            pin_problems [symbol_of $size $cell]
+        } -result {}
+    }
+}
+
+test xschem-9.5 "input_pair pin names, directions and sides" -body {
+    pin_table [symbol_of small_sizing input_pair]
+} -result [list {inp in left} {inn in left} {fold_p out right} \
+    {fold_n out right} {tail inout right} {vss inout right}]
+
+test xschem-9.6 "sink_mirror pin names, directions and sides" -body {
+    pin_table [symbol_of small_sizing sink_mirror]
+} -result [list {fold_p out right} {fold_n out right} {vbn in left} \
+    {reference out right} {vss inout right}]
+
+test xschem-9.7 "each pin fault of a crafted symbol is told" -body {
+    pin_problems [file join $cases xschem faulty_pins.sym]
+} -result [list \
+    "pin flat box is 5 by 0, not 5 by 5" \
+    "pin unled has no lead from (100, -30)" \
+    "pin across lead from (100, -10) crosses the body" \
+    "pin inboard box centre (80, 10) is not outside the body" \
+    "pin inboard lead from (80, 10) ends at (100, 10), off the body edge" \
+    "pin short lead from (100, 30) ends at (90, 30), off the body edge"]
+
+test xschem-9.8 "a symbol without pin boxes fails" -body {
+    set path [file join $work no_pins.sym]
+    set lines [split [read_text [symbol_of small_sizing input_pair]] \n]
+    set channel [open $path w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -glob $lines {B *}] \n]
+    close $channel
+    pin_problems $path
+} -returnCodes error -match glob -result {symbol */no_pins.sym holds no pin box}
+
+test xschem-9.9 "a missing symbol fails" -body {
+    pin_problems [file join $work absent_cell.sym]
+} -returnCodes error -match glob -result {couldn't open "*absent_cell.sym"*}
+
+# ------------------------------------------------------------------------------
 #  Cleanup
 # ------------------------------------------------------------------------------
 

@@ -13,11 +13,14 @@ namespace eval ::munvik::test::gds {
     namespace export write library record real8
 
     variable codes {
-        HEADER    0x0002  BGNLIB    0x0102  LIBNAME   0x0206  UNITS     0x0305
-        ENDLIB    0x0400  BGNSTR    0x0502  STRNAME   0x0606  ENDSTR    0x0700
-        BOUNDARY  0x0800  PATH      0x0900  SREF      0x0a00  TEXT      0x0c00
-        LAYER     0x0d02  DATATYPE  0x0e02  WIDTH     0x0f03  XY        0x1003
-        ENDEL     0x1100  SNAME     0x1206  TEXTTYPE  0x1602  STRING    0x1906
+        HEADER        0x0002  BGNLIB        0x0102  LIBNAME       0x0206
+        UNITS         0x0305  ENDLIB        0x0400  BGNSTR        0x0502
+        STRNAME       0x0606  ENDSTR        0x0700  BOUNDARY      0x0800
+        PATH          0x0900  SREF          0x0a00  TEXT          0x0c00
+        LAYER         0x0d02  DATATYPE      0x0e02  WIDTH         0x0f03
+        XY            0x1003  ENDEL         0x1100  SNAME         0x1206
+        TEXTTYPE      0x1602  STRING        0x1906  PRESENTATION  0x1701
+        STRANS        0x1a01  MAG           0x1b05
     }
 }
 
@@ -30,6 +33,7 @@ proc ::munvik::test::gds::record {name {values {}}} {
     set code [dict get $codes $name]
     switch -- [expr {$code & 0xff}] {
         0 { set body {} }
+        1 -
         2 { set body [binary format S* $values] }
         3 { set body [binary format I* $values] }
         5 { set body [join [lmap value $values {real8 $value}] {}] }
