@@ -23,7 +23,7 @@ Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
 named beside it where one exists. The only figures from a run are those of
-sections 4 and 5, and each names its run.
+sections 4, 5 and 6, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -490,10 +490,28 @@ separate operating point in all printed digits.
      - 1.693 fF
      - 1.687 fF
      - 10%
+   * - nfet_01v8 Cgg
+     - 6.375 fF
+     - 6.309 fF (AC at 1 MHz)
+     - 3%
+   * - nfet_01v8 Cgg without the overlaps
+     - 3.912 fF
+     - 6.309 fF
+     - must fail
+   * - pfet_01v8 Cgg
+     - 5.409 fF
+     - 5.353 fF
+     - 3%
+   * - pfet_01v8 Cgg without the overlaps
+     - 4.675 fF
+     - 5.353 fF
+     - must fail
 
 Without the overlaps the pfet_01v8 ft stands only 10.6% above its current
-gain, so the overlap fault is told apart there by a narrow margin. Its
-overlaps are a smaller share of the pfet's larger intrinsic gate capacitance.
+gain, because its overlaps are a smaller share of its larger intrinsic gate
+capacitance. The gate capacitance is therefore also compared with an AC run
+of the gate current. The overlap-less Cgg lies 12.7% below it, 4.2 times the
+3% limit, where the table's Cgg lies 1.1% above it.
 
 The lowest gm/ID peak of pfet_01v8 at L = 0.15 um, VSD = 0.9 V and VBS = 0
 over the 15 corners is 11.66, at ff and 125 C, a local maximum at
@@ -540,3 +558,110 @@ device with ``nf`` into its fingers, so the total-width form then draws the
 same current. Sign-off simulates in that mode. The 55% of finding 13 holds
 only for ngspice without that setting, and the schematic keeps the finger
 form because it matches the extracted devices one for one in either mode.
+
+6. Review of the tables, equations and prediction check
+========================================================
+
+A review of the tables, the design equations and the prediction check drew
+16 mutants of the product code with a fixed seed, and the tests killed 9. The
+findings below name, for each weakness, the case that must fail on the wrong
+code. Each covering test was run against the wrong code named in its row and
+failed there, and passes on the code of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 20 14
+
+   * - No.
+     - Finding
+     - Wrong code run
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The folded-cascode worked example multiplied the file's current ratio
+       by the printed telescopic current, so no folded-cascode equation stood
+       behind it
+     - Branch current halved in the shared equation (3 times the input
+       current instead of 4), and halved in the sizer's call to it
+     - High
+     - ``folded_cascode_currents`` gives tail, branch, sink and supply
+       current, and the sizer and the example both use it. The example's
+       total and its ratio to the telescopic total are formed from the
+       recomputed input current
+     - ``examples-folded-*``, ``examples-fault-folded-branch`` (patch on a
+       copy), ``topologies-folded_cascode-supply*``
+   * - 31
+     - The prediction's misses were tested above one only
+     - ``($ratio - 1)`` in place of ``abs($ratio - 1)``
+     - Medium
+     - None needed
+     - ``topologies-misses-low*`` at 0.80, 0.849 and 0.851
+   * - 32
+     - A negative predicted value was not tested
+     - ``$predicted == 0`` in place of ``<= 0``
+     - Low
+     - None needed
+     - ``topologies-ratio-negative``, ``topologies-ratio-zero``
+   * - 33
+     - The report's tolerance line was not tested
+     - The tolerance printed as a fraction
+     - Low
+     - None needed
+     - ``topologies-report-tolerance``
+   * - 34
+     - Two predict runs of one topology shared one folder, and the runner
+       empties its folder first
+     - One folder for every run of a topology (two runs at once failed in 4
+       of 4 tries)
+     - Medium
+     - Each process runs in ``build/predict/TOPOLOGY.PID``, which is removed
+       after a run within the tolerance
+     - ``topologies-predict-together``, ``topologies-predict-folder``
+   * - 35
+     - Via cuts were tested only where one cut suffices
+     - A third of the rating multiplied instead of divided, halved, rounded
+       or floored, and the via1 rating used for via2
+     - Medium
+     - None needed
+     - ``layout-cuts-needed*``, just past 96.7 uA and 160 uA a cut
+   * - 36
+     - A groups record box with a word in it was not tested
+     - The number test of the box dropped
+     - Low
+     - None needed
+     - ``input-2.14``, ``input-2.15``
+   * - 37
+     - A TEXT element with a PRESENTATION record was never read
+     - PRESENTATION listed with data type 2, dropped from the TEXT body, or
+       its data type not checked
+     - Low
+     - None needed. KLayout 0.30.8 writes PRESENTATION with data type 1, as
+       the reader expects
+     - ``gds-3.3``, ``gds-3.4`` on raw bytes
+   * - 38
+     - The symbol's pin boxes and leads were not tested
+     - A pin box of zero height, a lead dropped, mirrored or moved inside the
+       body, a box off the lead's end
+     - Medium
+     - None needed
+     - ``xschem-9.*``
+   * - 39
+     - A plain ngspice run read ``.spiceinit`` from HOME
+     - The runner without an init file of its own for ``init none``
+     - Medium
+     - Every run folder gets an init file, the kit's or one of a comment
+     - ``ngspice-home-init``, ``ngspice-init-none``
+   * - 40
+     - The overlap fault was told apart by a narrow margin on pfet_01v8
+     - The patch ``table_overlaps.patch`` on a copy
+     - Medium
+     - Cgg of both devices is compared with an AC run within 3% (section 4)
+     - ``tables-*-gate``, ``tables-overlap-fault-gate``
+   * - 41
+     - ``munvik lookup ... | head -1`` printed a broken-pipe error
+     - The command line without its EPIPE trap
+     - Low
+     - A closed pipe ends the command with status 141 and no message. Other
+       write errors are still reported
+     - ``lookup-command-head``, ``lookup-command-full``

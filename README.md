@@ -88,7 +88,9 @@ all nine lengths as parallel fingers of `w=5 nf=1`, with the diffusion areas
 and perimeters of a finger between two shared diffusions (`ad=as=1.25`,
 `pd=ps=5.5`), so that the tables describe the drawn finger. Decks run on as
 many workers as there are cores (`MUNVIK_JOBS` sets another count), and a
-deck whose tables are complete is not run again.
+deck whose tables are complete is not run again. Every ngspice run of Munvik
+gets an init file in its own folder (the kit's, or one holding a comment for
+a plain run), so a `.spiceinit` in HOME never reaches it.
 
 The grid is given in the table below.
 
@@ -134,8 +136,11 @@ differ from the report's text. The Miller slew rate is the lesser of Itail/Cc
 and the output stage's current over CL, and the right-half-plane zero is
 gm6/(2 pi Cc). `munvik examples` recomputes the report's worked examples
 against the locked `spec/worked_examples.toml`, each within its tolerance. The
-two-stage FOM that the report states is printed as compared beside the value
-from the example's own currents and is never a pass mark.
+folded-cascode example is recomputed from the same current equation that the
+sizer uses (each cascode branch at the input device's current, as the report
+chooses), so its total and its ratio to the telescopic total follow the
+equation. The two-stage FOM that the report states is printed as compared
+beside the value from the example's own currents and is never a pass mark.
 
 `munvik predict TOPOLOGY` sizes a topology from the tables at tt and 27 C for a
 fixed test target in `tests/cases/topologies/`, writes it as repeated fingers
@@ -143,6 +148,12 @@ of `w=5` and runs its operating point in closed loop, as a follower with a
 level-shift source or, for the telescopic OTA, with a DC servo. It prints the
 predicted and simulated current, gm, gds and VDS of every device, and each of
 gm, ID and gds must lie within the locked `prediction.tolerance_pct` (15%).
+Each run works in `build/predict/TOPOLOGY.PID`, so runs of one topology can go
+at once. The folder is removed after a run within the tolerance and kept
+after a miss.
+
+Every subcommand ends quietly with status 141 when its reader closes the pipe
+early (`munvik lookup ... | head -1`). Any other write error is reported.
 
 ## 6. Layout
 
