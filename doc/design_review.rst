@@ -665,3 +665,40 @@ failed there, and passes on the code of this change.
      - A closed pipe ends the command with status 141 and no message. Other
        write errors are still reported
      - ``lookup-command-head``, ``lookup-command-full``
+
+After these repairs a second draw of 24 mutants (seed 20261225, one mutation
+on each of 24 lines drawn from the 379 lines of munvik/equations.tcl,
+topologies.tcl, ngspice.tcl, lookup.tcl, layout/routing.tcl, check/gds.tcl,
+the ring check's record reader and the symbol writer that hold a comparison,
+an operator or a constant) was run against the test files that load each
+file. The tests killed 17. The survivors and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Survivor
+     - Effect
+     - Cover now
+   * - Gate rail of a left-spine net cut 0.06 um short
+     - The rail leaves its mcon strip uncovered
+     - Sign-off DRC (m1.4 and met1.4 on both cells in a run of
+       ``signoff run --only drc`` on the mutant)
+   * - Drain track of a left-spine net ended at its last via1
+     - The via1 leaves its metal2 track
+     - Sign-off DRC (m2.5 and met2.5 in the same run)
+   * - Via stack 0.05 um above its rail
+     - DRC clean, because the via paints its own metal
+     - ``layout-via-stack-inside``
+   * - A five-point boundary with a slanted first edge read as a box
+     - A slanted shape counts as a rectangle
+     - ``gds-2.6``
+   * - Bytes left in the truncated-record message
+     - A wrong count in the message
+     - ``input-1.17``
+   * - Problems left out of an ngspice failure message
+     - A wrong count in the message
+     - ``ngspice-failure-more``
+   * - Printed VDS of the prediction doubled
+     - No test read VDS
+     - ``topologies-folded_cascode-vds``, within 5%

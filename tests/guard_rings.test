@@ -76,6 +76,10 @@ test gds-2.4 {a slanted edge fails} -body {
     ::munvik::check::gds::decompose {0 0 10 0 5 5 0 0}
 } -returnCodes error -result {edge (10, 0) to (5, 5) is neither horizontal nor vertical}
 
+test gds-2.6 {a slanted first edge of a five-point boundary fails} -body {
+    ::munvik::check::gds::decompose {0 0 10 5 10 10 0 10 0 0}
+} -returnCodes error -result {edge (0, 0) to (10, 5) is neither horizontal nor vertical}
+
 test gds-2.5 {an unclosed boundary fails} -body {
     ::munvik::check::gds::decompose {0 0 10 0 10 10 0 10 0 1}
 } -returnCodes error -match glob -result {*not closed*}
@@ -476,6 +480,13 @@ test input-1.4 {a file cut inside a record fails} -body {
     write_bytes truncated [string range $good 0 [expr {$boundary + 20}]]
     failure [gds_path truncated] [record input_pair]
 } -result 1 -match glob -output "guard_rings: GDS file */truncated.gds is truncated*"
+
+# HEADER of 6 bytes, then a BGNLIB header that claims 28 bytes with 4 left
+test input-1.17 {a cut record names its length and the bytes left} -body {
+    ::munvik::check::gds::parse cut.gds [binary format SccSScc \
+        6 0x00 0x02 600 28 0x01 0x02]
+} -returnCodes error \
+  -result {GDS file cut.gds is truncated: the record at byte 6 needs 28 bytes, 4 remain}
 
 test input-1.5 {a file ending before ENDLIB fails} -body {
     write_bytes no_endlib [string range $good 0 end-4]

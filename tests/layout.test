@@ -544,6 +544,21 @@ test layout-cuts-needed {200 uA takes 3 via1 cuts and 2 via2 cuts} -body {
         [::munvik::layout::cuts_needed via2 200e-6]
 } -result {3 2}
 
+# A rail from 10.000 to 10.500 um drops to a spine of 2 um. A via box past the
+# rail paints its own metal there and stays DRC clean, so only this test holds
+# both boxes 0.05 um inside it.
+test layout-via-stack-inside {a via stack stands 0.05 um inside its rail} -setup {
+    ::munvik::layout::reset
+} -body {
+    ::munvik::layout::via_stack metal1 {tail left 0 2000} 10000 10500 tail 50e-6
+    lmap record $::munvik::layout::vias {
+        lassign $record layer - - box
+        list $layer [lindex $box 1] [lindex $box 3]
+    }
+} -cleanup {
+    ::munvik::layout::reset
+} -result {{via1 10.050 10.450} {via2 10.050 10.450}}
+
 test layout-cuts-needed-via1 {via1 cuts step past each 96.67 uA} -body {
     lmap current {96.66e-6 96.7e-6 290e-6 290.3e-6} {
         ::munvik::layout::cuts_needed via1 $current

@@ -149,6 +149,10 @@ test ngspice-init-none {a run without init gets a .spiceinit of one comment\
             [read_text [file join [folder plain] deck.log]]]
 } -result {{v(mid) 7.500000e-01} 1 1 1}
 
+test ngspice-failure-more {a failure of seven problems names five and counts two more} -body {
+    ::munvik::ngspice::failure run folder deck.log {a b c d e f g}
+} -result {ngspice run run in folder failed, log deck.log: a; b; c; d; e (and 2 more)}
+
 test ngspice-error-line {an error line in the log fails the run with its log path} -body {
     failure_of {
         ::munvik::ngspice::run [case_run error_line error_line values {v(mid)}]

@@ -167,6 +167,15 @@ foreach device {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11} {
     } -result {}
 }
 
+# VDS is printed beside the judged figures, so it is held too, at 5%.
+test topologies-folded_cascode-vds {every simulated VDS lies within 5% of its prediction} -body {
+    lmap entry [dict get [prediction] entries] {
+        set ratio [expr {[dict get $entry simulated vds] / [dict get $entry predicted vds]}]
+        if {abs($ratio - 1) <= 0.05} continue
+        format "%s VDS ratio %.3f" [dict get $entry name] $ratio
+    }
+} -result {}
+
 # The supply is the tail and both mirror branches. At a branch ratio of 1 it
 # is twice the tail, as in the report's folded-cascode example, and at 0.6 it
 # is 1.6 times the tail.
