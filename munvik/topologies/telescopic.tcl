@@ -21,7 +21,7 @@ proc ::munvik::topologies::size_telescopic {target} {
     set gm1    [::munvik::equations::gm_one_stage_s [number $target gbw_hz] \
                     [number $target cload_f]]
     set branch_current [expr {$gm1 / [dict get [role $target pair] gm_id]}]
-    set tail_current   [expr {2 * $branch_current}]
+    set tail_current   [::munvik::equations::telescopic_supply_a $branch_current]
     set pair_vsd   [number $target pair_vsd]
     set mirror_vds [number $target mirror_vds]
 
