@@ -2,7 +2,7 @@
 #  Makefile   Build and test targets of Munvik
 # ==============================================================================
 
-SIZING  ?= tests/cases/provisional_sizing.tcl
+SIZING  ?= design/folded_cascode/sizing.tcl
 CELLS   := input_pair sink_mirror
 MUNVIK  := tclsh bin/munvik
 SOURCES := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
@@ -11,13 +11,13 @@ VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).s
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUT  := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 
-.PHONY: all tables bench-tables schematic layout check test signoff clean
+.PHONY: all tables bench-tables design schematic layout check test signoff clean
 
 # ------------------------------------------------------------------------------
 #  Main job
 # ------------------------------------------------------------------------------
 
-all: tables schematic layout
+all: tables design schematic layout
 
 # Complete decks are skipped, so a second run builds nothing.
 tables:
@@ -27,6 +27,11 @@ tables:
 bench-tables:
 	rm -rf build/bench
 	$(MUNVIK) tables --folder build/bench/tables --bench
+
+# The cells are built from the committed sizing, which sign-off holds equal
+# to the one that this target writes.
+design: tables
+	$(MUNVIK) size --out build/views
 
 schematic: $(VIEWS) $(NETLIST)
 

@@ -23,7 +23,7 @@ Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
 named beside it where one exists. The only figures from a run are those of
-sections 4, 5 and 6, and each names its run.
+sections 4 to 7, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +47,10 @@ sections 4, 5 and 6, and each names its run.
    * - Equations and prediction
      - Design equations of four topologies, the worked examples, and the
        prediction check of each topology against its operating point
+   * - Sizing
+     - ``munvik size`` with the whole bias network, the mismatch tables, the
+       prediction of every row at the 30 conditions, and the block check of
+       the sized OTA at three conditions
    * - CI
      - The CI set-up, whose time on two cores is recorded once the benches run
        on an extracted layout
@@ -82,7 +86,9 @@ while the others were being checked.
        supply row together with slew.
      - Per-condition GBW and supply-current prediction of the sizing report,
        and the gbw and supply_current rows of sign-off
-     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+     - Sizing built in this change. The pair's gm/ID is read at every
+       condition and its density is 95% of the lowest peak (section 7). The
+       rows wait for the benches (``folded_cascode:spec:*``)
    * - 2
      - DC gain below 50 dB at the input level
      - A plain follower holds the output at 0.42 V, where the sink and the
@@ -94,7 +100,8 @@ while the others were being checked.
        resistance counts the pair's rds, and the sinks and cascodes are long.
      - dc_gain row at all 30 conditions, and a sizing test with unequal sink
        and pair conductances
-     - Not built yet (``folded_cascode:spec:*``, ``munvik:sizing:*``)
+     - Levels and sizing built in this change (``size-figures-*``). The row
+       waits for the loop bench (``folded_cascode:spec:*``)
    * - 3
      - Group cells without a schematic
      - The group cells are signed off as cells of their own, but the plan drew
@@ -135,7 +142,9 @@ while the others were being checked.
        conditions, and the pair stays at the shortest lengths.
      - A sizing test that fails just inside the margin, and the step and loop
        rows at ss, -40 C and 1.62 V
-     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+     - Levels file and the window check built in this change
+       (``size-window-*``). The least margin predicted is 0.126 V at sf, -40 C
+       and 1.62 V. The rows wait for the benches (``folded_cascode:spec:*``)
    * - 6
      - CI budget understated
      - About 500 ngspice starts at 4 s of model loading each already take
@@ -160,7 +169,9 @@ while the others were being checked.
        Where analysis and attempts show it out of reach it stays printed as
        unmet with its best figure.
      - output_swing stretch row at all 30 conditions
-     - Not built yet (``folded_cascode:spec:*``, ``munvik:sizing:*``)
+     - Predicted in this change at 0.68 Vpp at fs, 125 C and 1.62 V, a miss
+       of the stretch row that the sizing prints. The row waits for the swing
+       bench (``folded_cascode:spec:*``)
    * - 8
      - 2 pi fault crashing instead of being caught
      - With 2 pi dropped the slew row took over and the sizing lowered the
@@ -173,7 +184,8 @@ while the others were being checked.
        27 MHz.
      - The gbw fault entry of sign-off, and a sizing test that the faulted
        design lies inside the input window
-     - Not built yet (``munvik:fault:*``, ``munvik:sizing:*``)
+     - The sizing keeps the pair's density when slew binds (built in this
+       change). The fault waits for the benches (``munvik:fault:gbw_two_pi``)
    * - 9
      - Guard-ring check passing with either pair ring
      - The pair's n-tap well ring sits inside a p-tap ring. A check that asks
@@ -341,8 +353,8 @@ taken up with those parts.
        share one centroid in x and in y.
      - ``layout-sink-centroid`` from Magic's extraction, and the
        ``extracted-sink_mirror-ratio-*`` tests
-     - Built in this change. The size from a ratio-error budget waits for
-       the mismatch table (``munvik:sizing:*``)
+     - Built in this change, with the reference's fingers from a ratio-error
+       budget read from the mismatch table
    * - 23
      - Reference size against the supply row
      - A reference runs at its mirror's current density, so a 4-finger
@@ -353,7 +365,9 @@ taken up with those parts.
        a 4-finger reference at the sinks' density, 17.7 uA at the extracted
        tests' bias.
      - The supply_current row and the sizing report's branch currents
-     - Not built yet (``munvik:sizing:*``, ``folded_cascode:spec:*``)
+     - Sizing and block check built in this change. The bias branches draw
+       75 uA of the 672 uA at the design point. The row waits for the loop
+       bench (``folded_cascode:spec:*``)
    * - 18
      - ft from ngspice's cgg
      - ngspice's cgg of these models leaves out the overlaps, so gm/(2 pi
@@ -702,3 +716,126 @@ file. The tests killed 17. The survivors and their cover are listed below.
    * - Printed VDS of the prediction doubled
      - No test read VDS
      - ``topologies-folded_cascode-vds``, within 5%
+
+7. Fourth review: sizing, bias network and benches
+===================================================
+
+The fourth review of "Design review of the Munvik plan" bears on the sizing,
+the bias network, the benches and their budget. Its findings are listed below
+with what this change builds against each. The benches themselves are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 28 8 24 14 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 26
+     - The step bench measured GBW instead of slew
+     - An input step of 0.15 V never steers the pair at 125 C, so the
+       largest slope was 24 V/us where the current allows 55 V/us.
+     - High
+     - The step moves the feedback shift source by 0.4 V
+       (``shift_low`` and ``shift_high`` of ``benches/levels.inc``), and the
+       sizing's slew model follows the pair's steering curve and the load
+       mirror's gate node through that step.
+     - ``size-slew-design``, ``size-slew-order``, the slew row at 30
+       conditions and the comparison of predicted and simulated slew
+     - Levels and slew model built in this change. The step bench and the
+       comparison wait (``folded_cascode:spec:*``,
+       ``munvik:characterisation:*``)
+   * - 27
+     - GBW and gain sized at the wrong corner
+     - The pair's gm/gds at L = 0.15 um is 5.7 at ff and 125 C against 11.5
+       at ss and 125 C, so gm1 k is 13% lower at fast PMOS and hot.
+     - High
+     - The pair current is scaled until the least GBW over the 30 conditions
+       meets its goal, with the pair's gm/ID and gm/gds read at each.
+     - ``size-ratio-least-gbw``, ``size-finding-27-report``,
+       ``size-finding-27-conditions``, and the gbw and dc_gain rows at 30
+       conditions
+     - Sizing built in this change. The least GBW (55.2 MHz) and the least
+       gain (57.5 dB) are both predicted at ff, 125 C and 1.62 V. The rows
+       wait for the loop bench (``folded_cascode:spec:*``)
+   * - 28
+     - The RC step budget was off by a factor of two
+     - 30 step runs of 343 s each take 86 minutes of two cores.
+     - High
+     - A step run on the RC netlist may take at most 80 s of one core, and
+       fault entries count in the budget.
+     - The step run timed on the first RC netlist of the whole OTA, and the
+       CI time on two pinned cores
+     - Not built yet (``folded_cascode:spec:*``, ``munvik:layout:*``)
+   * - 29
+     - The load mirror's diode node ran out of headroom
+     - With the mirror at L = 1 um the diode-side node falls below the
+       folding level at sf, -40 C and 1.62 V.
+     - Medium
+     - The top devices of the mirror are 0.25 um long, and the sizing
+       holds the diode-side cascode's drain 50 mV above its saturation
+       voltage at every condition, printing a miss where it is not.
+     - ``size-misses-diode``, ``size-finding-29-diode-node``, and the offset
+       bench at the corners of the characterisation
+     - Check built in this change, with 0.146 V predicted at sf, -40 C and
+       1.62 V. The offset bench waits (``munvik:characterisation:*``)
+
+The bias network is drawn within "Munvik architecture", section 6.4. The NMOS
+cascode's gate is set by a diode stacked on a foot device that shares its gate
+and runs in triode, both one finger of L = 2 um. A single diode of that size
+would draw 41 uA at the gate voltage that puts the folding node at 0.25 V at
+tt and 27 C, and 54 uA at ss and -40 C (table lookups), while the stack draws
+24.7 uA at the design point. The NMOS cascode bias and the sink reference are
+fed by PMOS mirrors of the tail diode, so every branch is forced by the
+10 uA reference.
+
+The table below gives the worst ratio of simulated to predicted value in the
+run ``tclsh bin/munvik check block --sizing design/folded_cascode/sizing.tcl``
+of this change, with the sizing's own operating point at each condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Condition
+     - ID
+     - gm
+     - gds
+     - Branch
+     - Supply
+   * - tt, 27 C, 1.8 V
+     - 1.000 (sink_ref)
+     - 0.988 (ncas_bias)
+     - 1.036 (ncas_foot)
+     - 1.000 (sink_ref)
+     - 1.000
+   * - ff, 125 C, 1.62 V
+     - 1.000 (ncas_n)
+     - 0.992 (ncas_bias)
+     - 0.970 (sink_cascode)
+     - 1.000 (load)
+     - 1.000
+   * - ss, -40 C, 1.62 V
+     - 1.001 (pcas_feed)
+     - 0.985 (ncas_bias)
+     - 1.045 (ncas_foot)
+     - 1.001 (pcas_bias)
+     - 1.000
+
+The mismatch table was compared with a second simulation and with the kit's
+coefficient in ``tclsh tests/mismatch.test``. A Monte Carlo of pairs of 16
+fingers a side (pfet_01v8, L = 0.15 um, near 0.3 uA/um) gave 2.324 mV and
+3.557% against the table's one-finger 9.49 mV and 14.45% over 4, which are
+2.372 mV and 3.612%. The kit's ``sw_mm_vth0`` coefficient of pfet_01v8 gives
+9.563 mV by hand for the gate-voltage difference of a one-finger pair at
+L = 0.15 um, and the table gives 9.413 mV at 0.03 uA/um. Every deck of the
+table draws the same sequence of normal values, so the tables of all lengths
+share one sampling error, and sigma runs smoothly with length. In the nfet_01v8
+model the mismatch term is multiplied by geometry factors (1.54 at W = 5 um
+and L = 0.15 um), so a hand value from the coefficient alone does not hold for
+that device.

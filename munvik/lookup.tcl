@@ -304,6 +304,40 @@ proc ::munvik::lookup::curve {device length corner vds vsb} {
 
     set gm_id_position [lsearch -exact $::munvik::tables::columns gm_id]
     set id_w_position  [lsearch -exact $::munvik::tables::columns id_w]
+
+    # Tables on one gate grid are summed row by row, two columns only
+    set shared 1
+    foreach {table weight} $parts {
+        if {[dict get $table grid vgs] ne $gates} {
+            set shared 0
+        }
+    }
+    if {$shared} {
+        set gate_count [llength $gates]
+        set sums [lrepeat $gate_count {0.0 0.0}]
+        foreach {table table_weight} $parts {
+            set drain [weights $table vds $vds]
+            set body  [weights $table vsb $vsb]
+            set drain_count [llength [dict get $table grid vds]]
+            set rows [dict get $table rows]
+            foreach {k body_weight} $body {
+                foreach {j drain_weight} $drain {
+                    set weight [expr {$table_weight * $body_weight * $drain_weight}]
+                    set first [expr {($k * $drain_count + $j) * $gate_count}]
+                    set block [lrange $rows $first [expr {$first + $gate_count - 1}]]
+                    set sums [lmap sum $sums row $block {
+                        lassign $sum gm_id id_w
+                        list [expr {$gm_id + $weight * [lindex $row $gm_id_position]}] \
+                            [expr {$id_w + $weight * [lindex $row $id_w_position]}]
+                    }]
+                }
+            }
+        }
+        return [lmap gate $gates sum $sums {
+            list [expr {double($gate)}] {*}$sum
+        }]
+    }
+
     lmap gate $gates {
         set values [combine $parts $gate $vds $vsb]
         list [expr {double($gate)}] [lindex $values $gm_id_position] \

@@ -56,6 +56,32 @@ proc ::munvik::script_dict {path kind name} {
 }
 
 # ------------------------------------------------------------------------------
+#  Subcommand options
+# ------------------------------------------------------------------------------
+# Options come as --key value pairs, each known and given once. A wrong one
+# raises an error for the subcommand to print beside its usage.
+
+proc ::munvik::options {arguments known} {
+    set values [dict create]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        set key [string range $word 2 end]
+        if {![string match --* $word] || $key ni $known} {
+            error "unknown option '$word'"
+        }
+        if {[dict exists $values $key]} {
+            error "option $word is given twice"
+        }
+        if {![llength $arguments]} {
+            error "option $word has no value"
+        }
+        set arguments [lassign $arguments value]
+        dict set values $key $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
 #  Concerns
 # ------------------------------------------------------------------------------
 
@@ -63,12 +89,15 @@ foreach concern {
     toml.tcl
     ngspice.tcl
     tables.tcl
+    mismatch.tcl
     lookup.tcl
     equations.tcl
     topologies.tcl
+    topologies/folded_cascode.tcl
     topologies/telescopic.tcl
     topologies/miller.tcl
     topologies/symmetrical.tcl
+    size.tcl
     cells.tcl
     xschem.tcl
     layout/devices.tcl
@@ -79,6 +108,7 @@ foreach concern {
     layout/magic.tcl
     check/gds.tcl
     check/guard_rings.tcl
+    check/block.tcl
 } {
     source [file join [file dirname [info script]] $concern]
 }

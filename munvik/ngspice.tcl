@@ -44,7 +44,10 @@ namespace eval ::munvik::ngspice {
     # take nan, inf and hexadecimal forms.
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 
-    variable run_keys {name folder text values files init}
+    # Seeds of ngspice's random numbers, the range of its int
+    variable seeds    {1 2147483647}
+
+    variable run_keys {name folder text values files init seed}
     variable pools    0
 }
 
@@ -106,10 +109,18 @@ proc ::munvik::ngspice::single_thread {text} {
     return 0
 }
 
+proc ::munvik::ngspice::whole_seed {value} {
+    variable seeds
+    lassign $seeds lowest highest
+    expr {[regexp {^[1-9][0-9]{0,9}$} $value]
+          && $value >= $lowest && $value <= $highest}
+}
+
 # Fills in the defaults, normalises each folder and returns the runs. Every
 # problem found is listed in one error, before any run starts.
 proc ::munvik::ngspice::check_runs {runs} {
     variable run_keys
+    variable seeds
     set problems {}
     set checked  {}
     set names    [dict create]
@@ -148,6 +159,18 @@ proc ::munvik::ngspice::check_runs {runs} {
         }
         if {[dict get $run init] eq "kit"} {
             set kit 1
+        }
+        if {[dict exists $run seed]} {
+            set seed [dict get $run seed]
+            if {![whole_seed $seed]} {
+                lappend problems "$what asks for seed '$seed', not a whole\
+                                  number from [join $seeds { to }]"
+            }
+            if {[dict exists $run text] && [regexp -nocase -line \
+                    {^\s*\.options?\M.*\mseed\s*=} [dict get $run text]]} {
+                lappend problems "$what sets option seed in its deck as well\
+                                  as the seed key"
+            }
         }
         foreach path [dict get $run files] {
             if {$path eq "" || [file pathtype $path] ne "relative"} {
@@ -211,7 +234,11 @@ proc ::munvik::ngspice::start {pool run} {
     # deck and init file
     file delete -force $folder
     file mkdir $folder
-    ::munvik::write_file [file join $folder $deck] [dict get $run text]
+    set text [dict get $run text]
+    if {[dict exists $run seed]} {
+        set text [seeded_deck $text [dict get $run seed]]
+    }
+    ::munvik::write_file [file join $folder $deck] $text
     set spiceinit [file join $folder .spiceinit]
     if {[dict get $run init] eq "kit"} {
         set source [init_file]
@@ -223,6 +250,15 @@ proc ::munvik::ngspice::start {pool run} {
         # A folder without .spiceinit lets ngspice read the one in HOME, so a
         # plain run gets a file that holds a comment only.
         ::munvik::write_file $spiceinit "* plain run without the kit's init\n"
+    }
+    if {[dict exists $run seed]} {
+        set channel [open $spiceinit r]
+        set init [read $channel]
+        close $channel
+        if {$init ne "" && [string index $init end] ne "\n"} {
+            append init \n
+        }
+        ::munvik::write_file $spiceinit "${init}set rndseed=[dict get $run seed]\n"
     }
     set output [open [file join $folder $log] w]
     fconfigure $output -translation binary
@@ -249,6 +285,14 @@ proc ::munvik::ngspice::start {pool run} {
                    [list [namespace current]::hung $pool $name]]
     set active([list $pool $name]) [dict create channel $channel \
         output $output timer $timer]
+}
+
+# ngspice 45 draws the agauss and gauss values of the netlist before it
+# applies rndseed from the init file, and only option seed reaches those
+# draws. The option line is placed right after the title line.
+proc ::munvik::ngspice::seeded_deck {text seed} {
+    set lines [split $text \n]
+    join [linsert $lines 1 ".option seed=$seed"] \n
 }
 
 proc ::munvik::ngspice::collect {pool name} {

@@ -63,13 +63,18 @@ proc ::munvik::tables::path {device length corner} {
     file join $folder $device $corner [length_name $length].tsv
 }
 
-# Values of one sweep axis, from start, stop and step, exact to 1 uV
+# Values of one sweep axis
 proc ::munvik::tables::axis {name} {
     variable $name
     set spec [set $name]
     if {$name eq "vsb"} {
         return $spec
     }
+    steps $spec
+}
+
+# Values from start, stop and step, exact to 1 uV
+proc ::munvik::tables::steps {spec} {
     lassign $spec start stop step
     set count [expr {int(round(($stop - $start) / $step)) + 1}]
     set values {}
@@ -341,20 +346,25 @@ proc ::munvik::tables::build {} {
                 folder [run_folder $device $corner] text $text files $files]
         }
     }
+    set mismatch [::munvik::mismatch::runs]
+    set pairs [dict get $mismatch runs]
     set total [expr {[llength $runs] + $skipped}]
     puts "tables: $skipped of $total decks complete, [llength $runs] to run\
           on [::munvik::ngspice::jobs] workers"
+    puts "mismatch: [dict get $mismatch skipped] of [expr {[llength $pairs]\
+          + [dict get $mismatch skipped]}] decks complete, [llength $pairs] to run"
     flush stdout
 
+    set all [concat $runs $pairs]
     variable finished 0
     variable failures {}
-    ::munvik::ngspice::run_pool $runs \
-        [list ::munvik::tables::finished [llength $runs]]
+    ::munvik::ngspice::run_pool $all \
+        [list ::munvik::tables::finished [llength $all]]
     if {[llength $failures]} {
-        error "[llength $failures] of [llength $runs] table decks failed:\
+        error "[llength $failures] of [llength $all] table decks failed:\
                [join $failures {; }]"
     }
-    return [llength $runs]
+    dict create tables [llength $runs] mismatch [llength $pairs]
 }
 
 # Writes the tables of each deck as it ends and prints its progress.
@@ -362,28 +372,38 @@ proc ::munvik::tables::finished {count name result} {
     variable finished
     variable failures
     incr finished
-    lassign $name device corner
-    set folder [run_folder $device $corner]
+    set label [join $name]
+    if {[lindex $name 0] eq "mismatch"} {
+        set finish [list ::munvik::mismatch::finish {*}[lrange $name 1 end] \
+                        [dict get $result folder]]
+    } else {
+        set finish [list ::munvik::tables::finish {*}$name]
+    }
     if {[dict get $result state] ne "ok"} {
-        lappend failures "$device $corner: [dict get $result message]"
-        puts "tables: $finished of $count  $device $corner FAILED, see\
+        lappend failures "$label: [dict get $result message]"
+        puts "tables: $finished of $count  $label FAILED, see\
               [dict get $result log]"
         flush stdout
         return
     }
-    if {[catch {write_run $device $corner $folder} message]} {
-        lappend failures "$device $corner: $message"
-        puts "tables: $finished of $count  $device $corner FAILED: $message"
+    if {[catch $finish message]} {
+        lappend failures "$label: $message"
+        puts "tables: $finished of $count  $label FAILED: $message"
         flush stdout
         return
     }
+    puts "tables: $finished of $count  $label"
+    flush stdout
+}
+
+proc ::munvik::tables::finish {device corner} {
+    set folder [run_folder $device $corner]
+    write_run $device $corner $folder
     foreach path [glob -nocomplain -directory $folder sweep_*.txt] {
         file delete $path
     }
     ::munvik::write_file [file join $folder tables.cir] \
         [deck_text $device {*}[corner_parts $corner]]
-    puts "tables: $finished of $count  $device $corner"
-    flush stdout
 }
 
 # ------------------------------------------------------------------------------
@@ -447,10 +467,12 @@ proc ::munvik::tables::command {arguments} {
         variable lengths
         set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
         set cpu  [expr {[cpu_seconds] - $cpu}]
-        set points [expr {$ran * [llength $lengths] * [llength [axis vgs]]
-                          * [llength [axis vds]] * [llength [axis vsb]]}]
-        puts [format "bench: %d decks on %d workers, wall %.1f s, CPU %.1f s" \
-                  $ran [::munvik::ngspice::jobs] $wall $cpu]
+        set points [expr {[dict get $ran tables] * [llength $lengths]
+                          * [llength [axis vgs]] * [llength [axis vds]]
+                          * [llength [axis vsb]]}]
+        puts [format "bench: %d table and %d mismatch decks on %d workers,\
+                      wall %.1f s, CPU %.1f s" [dict get $ran tables] \
+                  [dict get $ran mismatch] [::munvik::ngspice::jobs] $wall $cpu]
         puts [format "bench: %d table points, %.0f points per CPU second,\
                       %.1f MB on disk" $points [expr {$points / max($cpu, 0.01)}] \
                   [expr {[disk_bytes $folder] / 1e6}]]

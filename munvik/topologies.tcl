@@ -5,9 +5,8 @@
 namespace eval ::munvik::topologies {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
-    # Sizing proc of each topology
-    variable sizers [dict create \
-        folded_cascode  ::munvik::topologies::size_folded_cascode]
+    # Sizing proc of each topology, filled in by its own file
+    variable sizers [dict create]
 
     # Keys of a target and of each of its roles
     variable target_keys {topology corner vdd gbw_hz cload_f input_v output_v roles}
@@ -164,79 +163,6 @@ proc ::munvik::topologies::size {target} {
     [dict get $sizers [dict get $target topology]] $target
 }
 
-# Folded cascode with a PMOS input pair, NMOS sinks and cascodes and a PMOS
-# wide-swing cascode mirror. Sinks carry the pair's current and the branch
-# current, and the mirror the branch current alone. The follower's
-# level-shift source holds the output at output_v with the inputs at input_v.
-proc ::munvik::topologies::size_folded_cascode {target} {
-    variable passes
-    set vdd    [number $target vdd]
-    set input  [number $target input_v]
-    set output [number $target output_v]
-    set gm1    [::munvik::equations::gm_one_stage_s [number $target gbw_hz] \
-                    [number $target cload_f]]
-    set pair_current [expr {$gm1 / [dict get [role $target pair] gm_id]}]
-    set currents [::munvik::equations::folded_cascode_currents $pair_current \
-                      [number $target branch_ratio]]
-    set branch_current [dict get $currents branch_a]
-    set sink_current   [dict get $currents sink_a]
-    set tail_current   [dict get $currents tail_a]
-    set fold   [number $target sink_vds]
-    set upper  [expr {$vdd - [number $target mirror_vsd]}]
-
-    # Pair and tail share the tail node, found by passes
-    set tail_node [expr {$input + 0.5}]
-    for {set pass 0} {$pass < $passes} {incr pass} {
-        set pair [sized $target M1 pair {fold_p inp tail tail} $pair_current \
-                      [expr {$tail_node - $fold}] 0]
-        set tail_node [expr {$input + [dict get $pair vgs]}]
-    }
-    set pair_vds [expr {$tail_node - $fold}]
-    set devices [list $pair [dict replace $pair name M2 drain fold_n gate inn]]
-    set tail [sized $target M3 tail {tail vbp vdd vdd} $tail_current \
-                  [expr {$vdd - $tail_node}] 0]
-    lappend devices $tail
-
-    # Sinks at their set VDS
-    set sink [sized $target M4 sink {fold_p vbn 0 0} $sink_current $fold 0]
-    lappend devices $sink [dict replace $sink name M5 drain fold_n]
-
-    # Mirror top devices set the diode node, then both cascode pairs
-    set top [sized $target M8 mirror {mirror_p diode vdd vdd} $branch_current \
-                 [number $target mirror_vsd] 0]
-    set diode [expr {$vdd - [dict get $top vgs]}]
-    lappend devices $top [dict replace $top name M9 drain mirror_n]
-
-    set ncas_diode [sized $target M6 ncas {diode vcn fold_p 0} $branch_current \
-                        [expr {$diode - $fold}] $fold]
-    set ncas_out [sized $target M7 ncas {out vcn fold_n 0} $branch_current \
-                      [expr {$output - $fold}] $fold]
-    set ncas_out [dict replace $ncas_out fingers [dict get $ncas_diode fingers]]
-    set pcas_diode [sized $target M10 pcas {diode vcp mirror_p vdd} \
-                        $branch_current [expr {$upper - $diode}] \
-                        [expr {$vdd - $upper}]]
-    set pcas_out [sized $target M11 pcas {out vcp mirror_n vdd} \
-                      $branch_current [expr {$upper - $output}] \
-                      [expr {$vdd - $upper}]]
-    lappend devices $ncas_diode \
-        [resized $target $ncas_out $branch_current] \
-        $pcas_diode \
-        [resized $target [dict replace $pcas_out fingers \
-                              [dict get $pcas_diode fingers]] $branch_current]
-
-    dict create target $target devices $devices \
-        sources [dict create \
-            vdd  $vdd \
-            inp  $input \
-            vbp  [expr {$vdd - [dict get $tail vgs]}] \
-            vbn  [dict get $sink vgs] \
-            vcn  [expr {$fold + [dict get $ncas_diode vgs]}] \
-            vcp  [expr {$upper - [dict get $pcas_diode vgs]}]] \
-        loop [dict create kind follower output out input inn \
-                  shift [expr {$output - $input}]] \
-        extra [list "CL out 0 [number $target cload_f]"]
-}
-
 # The operating point of a device after its fingers were set to match
 # another's: the same current at its own VDS and VSB.
 proc ::munvik::topologies::resized {target record current} {
@@ -263,6 +189,25 @@ proc ::munvik::topologies::quantities {} {
 
 proc ::munvik::topologies::printed {device quantity} {
     return [string tolower "[dict get $device name]_$quantity"]
+}
+
+# One instance line for every finger of every device, each of w=5 with the
+# table's diffusion areas
+proc ::munvik::topologies::finger_lines {devices} {
+    set parameters [join [lmap {key value} $::munvik::tables::finger {
+        string cat $key = $value
+    }]]
+    set lines {}
+    foreach device $devices {
+        set nets [list [dict get $device drain] [dict get $device gate] \
+                      [dict get $device source] [dict get $device body]]
+        for {set k 1} {$k <= [dict get $device fingers]} {incr k} {
+            lappend lines "X[dict get $device name]_$k [join $nets]\
+                sky130_fd_pr__[dict get $device model] $parameters\
+                l=[dict get $device length]"
+        }
+    }
+    return $lines
 }
 
 proc ::munvik::topologies::netlist {sized} {
@@ -299,18 +244,7 @@ proc ::munvik::topologies::netlist {sized} {
     lappend lines {*}[dict get $sized extra] ""
 
     # Fingers
-    set parameters [join [lmap {key value} $::munvik::tables::finger {
-        string cat $key = $value
-    }]]
-    foreach device [dict get $sized devices] {
-        set nets [list [dict get $device drain] [dict get $device gate] \
-                      [dict get $device source] [dict get $device body]]
-        for {set k 1} {$k <= [dict get $device fingers]} {incr k} {
-            lappend lines "X[dict get $device name]_$k [join $nets]\
-                sky130_fd_pr__[dict get $device model] $parameters\
-                l=[dict get $device length]"
-        }
-    }
+    lappend lines {*}[finger_lines [dict get $sized devices]]
 
     # Operating point
     lappend lines "" .control "set num_threads=1" op

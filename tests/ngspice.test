@@ -378,6 +378,92 @@ test ngspice-kit-init-fingers {the kit's init makes one device of nf fingers\
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+#  Seeds
+# ------------------------------------------------------------------------------
+# The seeded deck draws one value in the netlist (agauss) and one in its
+# control section (sgauss). Without a seed ngspice seeds from its process
+# id, so two plain runs draw apart.
+
+proc seeded_text {{option {}}} {
+    set lines [list "* random draws of the netlist and the control section"]
+    if {$option ne ""} {
+        lappend lines $option
+    }
+    lappend lines {.param draw = {agauss(0, 1, 1)}} {Vin in 0 {draw}} \
+        "R1 in 0 1k" .control "set num_threads=1" op \
+        "let netlist_draw = v(in)" "print netlist_draw" \
+        "let control_draw = sgauss(0)" "print control_draw" .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc seeded_run {name args} {
+    dict create name $name folder [folder $name] text [seeded_text] {*}$args
+}
+
+proc seeded_values {name args} {
+    ::munvik::ngspice::run [seeded_run $name \
+        values {netlist_draw control_draw} {*}$args]
+}
+
+test ngspice-seed-same {runs of one seed draw the same values} -body {
+    set first  [seeded_values seed_first seed 41]
+    set second [seeded_values seed_second seed 41]
+    set folder [folder seed_first]
+    set init [read_text [file join $folder .spiceinit]]
+    set kit  [read_text [::munvik::ngspice::init_file]]
+    list [expr {$first eq $second}] \
+        [lindex [split [read_text [file join $folder deck.cir]] \n] 1] \
+        [expr {[string first $kit $init] == 0}] \
+        [string range $init [string length $kit] end]
+} -result [list 1 {.option seed=41} 1 "set rndseed=41\n"]
+
+test ngspice-seed-other {another seed draws other values} -body {
+    set first [seeded_values seed_41 seed 41]
+    set other [seeded_values seed_42 seed 42]
+    lmap name {netlist_draw control_draw} {
+        expr {[dict get $first $name] != [dict get $other $name]}
+    }
+} -result {1 1}
+
+test ngspice-seed-none {runs without a seed draw apart} -body {
+    set first  [seeded_values unseeded_first]
+    set second [seeded_values unseeded_second]
+    list [expr {[dict get $first netlist_draw] != [dict get $second netlist_draw]}] \
+        [regexp {seed} [read_text [file join [folder unseeded_first] .spiceinit]]]
+} -result {1 0}
+
+test ngspice-seed-plain {a run without the kit's init gets its seed too} -body {
+    set first  [seeded_values seed_plain_first seed 7 init none]
+    set second [seeded_values seed_plain_second seed 7 init none]
+    list [expr {$first eq $second}] [split [string trim [read_text \
+        [file join [folder seed_plain_first] .spiceinit]]] \n]
+} -result {1 {{* plain run without the kit's init} {set rndseed=7}}}
+
+test ngspice-seed-garbled {a seed that is not a whole number from 1 to 2147483647\
+        is refused} -body {
+    set runs {}
+    foreach seed {0 -3 2.5 seven {} { 7} 07 2147483648 1e3} {
+        lappend runs [seeded_run "garbled '$seed'" seed $seed]
+    }
+    lappend runs [dict create name both folder [folder both] \
+        text [seeded_text ".options seed=3"] seed 5]
+    set reasons [reasons [failure_of {::munvik::ngspice::run_pool $runs}]]
+    list $reasons [file exists [folder both]]
+} -result [list [list \
+    "run garbled '0' asks for seed '0', not a whole number from 1 to 2147483647" \
+    "run garbled '-3' asks for seed '-3', not a whole number from 1 to 2147483647" \
+    "run garbled '2.5' asks for seed '2.5', not a whole number from 1 to 2147483647" \
+    "run garbled 'seven' asks for seed 'seven', not a whole number from 1 to\
+     2147483647" \
+    "run garbled '' asks for seed '', not a whole number from 1 to 2147483647" \
+    "run garbled ' 7' asks for seed ' 7', not a whole number from 1 to 2147483647" \
+    "run garbled '07' asks for seed '07', not a whole number from 1 to 2147483647" \
+    "run garbled '2147483648' asks for seed '2147483648', not a whole number\
+     from 1 to 2147483647" \
+    "run garbled '1e3' asks for seed '1e3', not a whole number from 1 to 2147483647" \
+    "run both sets option seed in its deck as well as the seed key"] 0]
+
+# ------------------------------------------------------------------------------
 #  Stand-in runs
 # ------------------------------------------------------------------------------
 

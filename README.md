@@ -22,13 +22,14 @@ clone.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | writes the characterisation tables and the schematics, netlists and layouts of every cell into `build/` |
+| `make`      | writes the characterisation and mismatch tables, the sizing and its report, and the schematics, netlists and layouts of every cell into `build/` |
 | `make test` | runs the test suite (`tests/all.tcl`), the guard-ring check on every built cell (`make check`), then `signoff run signoff/folded_cascode.toml` whole |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands
 with an empty HOME and prints the open items of `signoff/pending`. `make
 bench-tables` builds the whole table set from nothing in `build/bench/` and
-prints its wall and CPU time, point count and size.
+prints its wall and CPU time, point count and size. `make design` writes the
+sizing alone (section 6).
 
 The command line behind the Makefile is `bin/munvik`.
 
@@ -42,6 +43,8 @@ The command line behind the Makefile is `bin/munvik`.
 | `munvik lookup --device D --length L --corner C --vds V --vsb V (--vgs V \| --gm_id G)` | one table row, interpolated |
 | `munvik examples ?--file FILE?` | the worked examples against their printed figures |
 | `munvik predict TOPOLOGY ?--target FILE?` | predicted against simulated operating point of every device |
+| `munvik size --out DIR ?--limits F? ?--targets F? ?--levels F?` | `sizing.tcl` and `sizing.md` of the folded cascode |
+| `munvik check block --sizing FILE ?--levels F? ?--folder DIR?` | the sized block's operating point against the sizing's at three conditions |
 
 ## 2. Tools
 
@@ -155,7 +158,89 @@ after a miss.
 Every subcommand ends quietly with status 141 when its reader closes the pipe
 early (`munvik lookup ... | head -1`). Any other write error is reported.
 
-## 6. Layout
+## 6. Sizing
+
+`make design` runs `munvik size`, which sizes the PMOS-input folded cascode
+from the tables, the locked limits file (its rows and its 30 conditions, five
+processes at -40, 27 and 125 C and 1.62 and 1.98 V) and
+`design/folded_cascode/targets.tcl` (margins, lengths, gm/ID, headroom and
+ratio-error budgets). It writes `build/views/sizing.tcl`, the size file from
+which every cell is built, and `build/views/sizing.md`, the prediction of every
+row at every condition. Both are committed in `design/folded_cascode/` and
+sign-off holds them equal to the ones just built. The bench levels are read
+from `benches/levels.inc`, which every bench includes.
+
+| level | value |
+|-------|-------|
+| `vin_cm` | 0.42 V, both inputs |
+| `vshift` | 0.48 V, feedback shift source from `out` to `inn` |
+| `vout` | 0.90 V, output level |
+| `shift_low`, `shift_high` | 0.28 V and 0.68 V, the ends of the 0.4 V step |
+| `iref` | 10 uA into `ibias` |
+| `cload` | 5 pF |
+
+The block holds the core and a bias network fed only from the 10 uA
+reference. Every branch of the network is forced by the reference, so the
+block has no state without current, and it holds no resistor and no ideal
+source.
+
+| cell | device | function |
+|------|--------|----------|
+| `input_pair` | `pair_p`, `pair_n` | pfet_01v8 pair in its own n-well, tied to `tail` |
+| `tail_mirror` | `tail`, `tail_diode` | PMOS tail and its diode at `vbp` |
+| `sink_mirror` | `sink_p`, `sink_n`, `sink_ref` | NMOS folding sinks and their reference |
+| `cascodes` | `ncas_p`, `ncas_n` | NMOS cascodes, gate `vcn` |
+| `load_mirror` | `top_p`, `top_n`, `pcas_p`, `pcas_n` | PMOS wide-swing cascode mirror, gates `mirror_gate` and `vcp` |
+| `bias` | `bias_input` | the reference's diode at `ibias` |
+| | `tail_feed`, `pcas_feed` | NMOS mirrors of the reference into the tail diode and the PMOS cascode bias |
+| | `pcas_bias` | PMOS diode at `vcp` |
+| | `ncas_source`, `sink_source` | PMOS mirrors of the tail diode into the NMOS cascode bias and the sink reference |
+| | `ncas_bias`, `ncas_foot` | NMOS diode on a foot of the same gate, which sets `vcn` |
+| | `sink_cascode` | the sink reference's low-voltage cascode, so that its drain sits at the folding level |
+
+The sizing reads the pair's gm/ID and gm/gds at every condition and scales the
+pair current until the least GBW over the 30 conditions reaches the row times
+its margin, with the pair held at its fraction of the lowest gm/ID peak. Each
+branch ratio of the targets is sized this way, and the one of least worst
+supply current that meets the GBW, slew and supply goals is kept. Each
+mirror's reference gets the fewest fingers that its ratio-error budget allows,
+from the mismatch table at the mirror's length and density. The operating
+point at each condition comes from the tables, with every bias branch counted
+in the supply current. Slew follows the pair's steering curve and the load
+mirror's gate node through the 0.4 V step, and the offset sums the pair's,
+the sinks' and the load mirror's gate-voltage sigma referred to the input.
+A predicted miss is printed and the design is still written.
+
+The sizing of this change predicts the worst figures below (`make design`,
+inputs digest e61f1fec8abc, see `design/folded_cascode/sizing.md`).
+
+| row | limit | worst predicted | condition | margin |
+|-----|-------|-----------------|-----------|--------|
+| dc_gain | min 50 dB | 57.45 dB | ff_125_1v62 | +14.9 % |
+| gbw | min 50 MHz | 55.21 MHz | ff_125_1v62 | +10.4 % |
+| phase_margin | min 60 deg | 67.14 deg | ss_m40_1v98 | +11.9 % |
+| supply_current | max 800 uA | 695.6 uA | ff_125_1v98 | +13.0 % |
+| slew | min 30 V/us | 51.27 V/us | fs_125_1v62 | +70.9 % |
+| offset_sigma | max 3 mV | 1.633 mV | ff_125_1v62 | +45.6 % |
+| output_swing (stretch) | min 1.0 Vpp | 0.683 Vpp | fs_125_1v62 | -31.7 % |
+| input_noise (stretch) | max 20 nV/rtHz | 7.10 nV/rtHz | ff_125_1v62 | +64.5 % |
+
+`munvik check block` runs the sized block with its bias network as the
+shifted follower at tt, 27 C, 1.8 V, at ff, 125 C, 1.62 V and at ss, -40 C,
+1.62 V. Every device's ID, gm and gds must lie within the locked
+`prediction.tolerance_pct` (15%) of the sizing's operating point, and every
+supply branch and the supply current within 5%.
+
+`make tables` also writes `build/tables/DEVICE/mismatch.tsv`, one deck a
+device and length of 400 one-finger pairs on the combined models' `tt_mm`
+section at 27 C with a fixed seed. Each row gives a length, a current density
+from 0.03 to 3 uA/um, the gm/ID there, and the sigma of the drain-current
+difference over the mean current at equal VGS and of the gate-voltage
+difference at equal current. ngspice 45 takes the seed of a netlist's random
+draws from `.option seed` in the deck, not from `set rndseed` in its init
+file, so a seeded run gets both.
+
+## 7. Layout
 
 Every device is drawn as fingers of 5 um, and the schematic repeats that
 finger (`W=5 nf=1` with `mult`) so that it simulates like the extracted
@@ -164,9 +249,9 @@ share their source. Each row ends in a dummy finger at both sides, and the
 dummies sit on the cell's source net.
 
 The input pair is a common centroid of ABBA and BAAB rows in turn, two rows
-for the provisional sizes, on its own n-well tied to the common source through
+in the sizing, on its own n-well tied to the common source through
 an n-tap ring, inside a p-tap ring. The sink mirror fills a checkerboard of
-sink units, four rows for the provisional sizes, so that every row and every
+sink units, four rows in the sizing, so that every row and every
 column holds as many units of one sink as of the other. The reference (two
 units, 4 fingers) and two dummy units take the middle of the two inner rows,
 in pairs mirrored through the centre of the array, so that both sinks and the
@@ -199,7 +284,7 @@ sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
 RC-extracted currents, loads and ratios stand beside the schematic's in
 "Munvik design review", section 4.
 
-## 7. State
+## 8. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
@@ -207,13 +292,13 @@ open and stands as a row of `signoff/pending`.
 | part | state |
 |------|-------|
 | cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC, LVS and RC extraction clean in sign-off |
-| sizes | the first-guess core of a provisional size file, `tests/cases/provisional_sizing.tcl` |
+| sizing | `munvik size` from the tables, the limits and the targets, with the whole bias network, its prediction at the 30 conditions and the block check at three; `tests/cases/provisional_sizing.tcl` stays a test input only |
 | guard-ring check | `munvik check guard_rings`, with its tests |
 | planted faults | layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, worked examples, prediction check | built, with their tests |
-| sizing of the folded cascode, benches, whole OTA, hand-over views | not built yet |
+| schematics of the other cells and the whole OTA, benches, whole-OTA layout, hand-over views | not built yet |
 
-## 8. CI time
+## 9. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
 clone of commit 681ca61, which builds the tables from nothing and runs the
