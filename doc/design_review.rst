@@ -839,3 +839,40 @@ share one sampling error, and sigma runs smoothly with length. In the nfet_01v8
 model the mismatch term is multiplied by geometry factors (1.54 at W = 5 um
 and L = 0.15 um), so a hand value from the coefficient alone does not hold for
 that device.
+
+8. Review of the sizing and the block check
+============================================
+
+A draw of 24 mutants (seed 20261226, one mutation on each of 24 lines drawn
+from the 504 lines of munvik/size.tcl, munvik/check/block.tcl and
+munvik/mismatch.tcl that hold a comparison, an operator or a constant) was run
+against ``tests/size.test``, ``tests/block.test`` and ``tests/mismatch.test``.
+The tests killed 18. The survivors and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Survivor
+     - Effect
+     - Cover now
+   * - A mismatch table row whose density equals the row before it read as
+       rising
+     - Two rows at one density load
+     - ``mismatch-repeated-density``
+   * - The least-shortfall pick kept the last of equal candidates
+     - A tie goes to the higher ratio
+     - ``size-choose-tie``, in both orders, for candidates that meet their
+       goals and for those that miss them
+   * - The pass count of a branch ratio off by two
+     - The count was kept in each candidate and never read
+     - The count was removed
+   * - The interpolation's search taking the lower segment at a point
+     - None, both segments give the point's value
+     - None needed
+   * - The sizing loop's stop taken below one only
+     - None unless the scale is exactly one
+     - None needed
+   * - A branch current of exactly zero let through
+     - None unless the rounded currents give a branch of exactly zero
+     - None needed

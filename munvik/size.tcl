@@ -1140,12 +1140,11 @@ proc ::munvik::size::size_ratio {limits targets levels densities ratio} {
                              [dict get $goals slew] / $slew,
                              $supply / [dict get $goals supply])}]
     dict create ratio $ratio sizing $sizing predictions $predictions \
-        gbw $gbw slew $slew supply $supply shortfall $shortfall \
-        passes [expr {$pass + 1}]
+        gbw $gbw slew $slew supply $supply shortfall $shortfall
 }
 
 # The candidate to keep: the least supply among those that meet every goal,
-# else the least shortfall
+# else the least shortfall, the first of equals
 proc ::munvik::size::choose {candidates} {
     set best ""
     foreach candidate $candidates {

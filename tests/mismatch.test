@@ -139,6 +139,18 @@ test mismatch-short-row {a row with a field missing fails} -body {
     failure_of {garbled short_row}
 } -result "[garbled_path short_row] line 7 holds 5 fields where 6 are expected"
 
+test mismatch-repeated-density {a density equal to the row before it fails}\
+        -body {
+    set lines [split [string trimright [read_text [file join $cases small \
+                   pfet_01v8 mismatch.tsv]] \n] \n]
+    set path [file join $work repeated_density.tsv]
+    set channel [open $path w]
+    puts $channel [join [linsert $lines 3 [lindex $lines 2]] \n]
+    close $channel
+    failure_of {::munvik::mismatch::read_table $path pfet_01v8}
+} -result "[file join $work repeated_density.tsv] line 4 gives id_w 1e-7,\
+    which is not above the id_w of the row before it at length 0.15"
+
 test mismatch-non-number {a field that is not a number fails} -body {
     failure_of {garbled non_number}
 } -result "[garbled_path non_number] line 8 gives sigma_vgs 'n/a', which is\

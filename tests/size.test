@@ -569,6 +569,16 @@ test size-choose-shortfall {with no candidate meeting its goals the least\
         [dict get [::munvik::size::choose [lreverse $candidates]] ratio]
 } -result {0.55 0.55}
 
+test size-choose-tie {of equal candidates the first in the list wins}\
+        -body {
+    set missing [list [candidate 0.45 700 1.1] [candidate 0.55 750 1.1]]
+    set meeting [list [candidate 0.45 700 0.9] [candidate 0.55 700 0.95]]
+    lmap candidates [list $missing [lreverse $missing] $meeting \
+                         [lreverse $meeting]] {
+        dict get [::munvik::size::choose $candidates] ratio
+    }
+} -result {0.45 0.55 0.45 0.55}
+
 # The stand-in predicts, on its first call, GBWs of 110 and 27.5 MHz at two
 # conditions and 55 MHz at both after that, with slew far above its goal. The
 # goal is 50 x 1.1 = 55 MHz, so the least GBW asks for twice the pair current
