@@ -301,14 +301,16 @@ open and stands as a row of `signoff/pending`.
 ## 9. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 681ca61, which builds the tables from nothing and runs the
-prediction check of four topologies. These runs hold no bench yet, so they
-are a point of the budget and not its measure.
+clone. The run of commit d2102f6 builds the characterisation and mismatch
+tables from nothing, sizes the folded cascode and runs the block check and
+the prediction check of four topologies. It holds no bench yet, so it is a
+point of the budget and not its measure. Its two-core time was not taken.
 
-| cores | how | time |
-|-------|-----|------|
-| 8 | the whole machine | 302 s |
-| 2 | pinned with `taskset -c 0,1` | 466 s |
+| commit | cores | how | time |
+|--------|-------|-----|------|
+| d2102f6 | 8 | the whole machine | 463 s |
+| 681ca61 | 8 | the whole machine, before the sizing | 302 s |
+| 681ca61 | 2 | pinned with `taskset -c 0,1`, before the sizing | 466 s |
 
 `make bench-tables` on a clean clone of commit 83c0d6b, whose table code is
 that of 681ca61, built the 30 decks on 8 workers in 170 s of wall time and
