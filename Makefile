@@ -3,13 +3,15 @@
 # ==============================================================================
 
 SIZING  ?= design/folded_cascode/sizing.tcl
-CELLS   := input_pair sink_mirror
+GROUPS  := input_pair sink_mirror cascodes load_mirror tail_mirror bias
+CELLS   := $(GROUPS) folded_cascode
+PLANNED := input_pair sink_mirror
 MUNVIK  := tclsh bin/munvik
 SOURCES := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
 
 VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym)
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
-LAYOUT  := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
+LAYOUT  := $(foreach cell,$(PLANNED),build/layout/$(cell).gds)
 
 .PHONY: all tables bench-tables design schematic layout check test signoff clean
 
@@ -44,6 +46,10 @@ build/netlist/%.spice: build/views/%.sch build/views/%.sym
 	mkdir -p $(HOME)/.xschem
 	$(MUNVIK) netlist --views build/views --out build/netlist $*
 
+# The top netlist holds the group subcircuits, read from their own views.
+build/netlist/folded_cascode.spice: \
+    $(foreach cell,$(GROUPS),build/views/$(cell).sch build/views/$(cell).sym)
+
 build/layout/%.gds: $(SIZING) $(SOURCES)
 	$(MUNVIK) layout --sizing $(SIZING) --out build/layout $*
 
@@ -53,7 +59,7 @@ build/layout/%.gds: $(SIZING) $(SOURCES)
 
 check: layout
 	status=0; \
-	for cell in $(CELLS); do \
+	for cell in $(PLANNED); do \
 	    $(MUNVIK) check guard_rings --gds build/layout/$$cell.gds \
 	        --groups build/layout/$$cell.groups || status=1; \
 	done; \

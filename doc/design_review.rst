@@ -23,7 +23,7 @@ Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
 named beside it where one exists. The only figures from a run are those of
-sections 4 to 7, and each names its run.
+sections 4 to 9, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -51,6 +51,11 @@ sections 4 to 7, and each names its run.
      - ``munvik size`` with the whole bias network, the mismatch tables, the
        prediction of every row at the 30 conditions, and the block check of
        the sized OTA at three conditions
+   * - Schematic and benches
+     - Schematics and symbols of every group cell and of the whole OTA, the
+       seven benches, every row measured by sign-off on the schematic at the
+       30 conditions and the offset row with 30 samples, and the faults
+       ``gbw_two_pi`` and ``tail_width``
    * - CI
      - The CI set-up, whose time on two cores is recorded once the benches run
        on an extracted layout
@@ -87,8 +92,10 @@ while the others were being checked.
      - Per-condition GBW and supply-current prediction of the sizing report,
        and the gbw and supply_current rows of sign-off
      - Sizing built in this change. The pair's gm/ID is read at every
-       condition and its density is 95% of the lowest peak (section 7). The
-       rows wait for the benches (``folded_cascode:spec:*``)
+       condition and its density is 95% of the lowest peak (section 7). On
+       the schematic the least GBW is 55.68 MHz and the greatest supply
+       current 695.5 uA, and the rows wait for the layout
+       (``folded_cascode:spec:gbw``, ``folded_cascode:spec:supply_current``)
    * - 2
      - DC gain below 50 dB at the input level
      - A plain follower holds the output at 0.42 V, where the sink and the
@@ -100,8 +107,9 @@ while the others were being checked.
        resistance counts the pair's rds, and the sinks and cascodes are long.
      - dc_gain row at all 30 conditions, and a sizing test with unequal sink
        and pair conductances
-     - Levels and sizing built in this change (``size-figures-*``). The row
-       waits for the loop bench (``folded_cascode:spec:*``)
+     - Levels and sizing built in this change (``size-figures-hand``). On
+       the schematic the least gain is 57.51 dB at ff, 125 C and 1.62 V, and
+       the row waits for the layout (``folded_cascode:spec:dc_gain``)
    * - 3
      - Group cells without a schematic
      - The group cells are signed off as cells of their own, but the plan drew
@@ -112,9 +120,9 @@ while the others were being checked.
        top schematic instantiates them. Dummies are drawn with drain, gate and
        source on one net so that LVS drops them.
      - Sign-off LVS of every listed cell
-     - Built in this change for input_pair and sink_mirror. Not built yet
-       for the other cells (``munvik:schematic:*``, ``munvik:layout:*``) and
-       the symbols (``munvik:symbol:*``)
+     - Schematics and symbols of every group cell and of the whole OTA built
+       in this change. LVS waits for the layouts of the other cells
+       (``munvik:layout:*``)
    * - 4
      - Committed views equal to the built ones
      - The stages wrote into the design folder, which made the committed and
@@ -143,8 +151,9 @@ while the others were being checked.
      - A sizing test that fails just inside the margin, and the step and loop
        rows at ss, -40 C and 1.62 V
      - Levels file and the window check built in this change
-       (``size-window-*``). The least margin predicted is 0.126 V at sf, -40 C
-       and 1.62 V. The rows wait for the benches (``folded_cascode:spec:*``)
+       (``size-misses-window``, ``size-figures-window-low``). The least margin
+       predicted is 0.126 V at sf, -40 C and 1.62 V. The step and loop rows
+       are met on the schematic there, and wait for the layout
    * - 6
      - CI budget understated
      - About 500 ngspice starts at 4 s of model loading each already take
@@ -156,9 +165,9 @@ while the others were being checked.
        tables, and the step deck's window is bounded.
      - A timed CI run on two pinned cores when the benches first run on an
        extracted layout, recorded in "Munvik", section 5
-     - CI set-up built in this change. A clean-clone run without benches
-       took 100 s pinned to two cores ("Munvik", section 5). The timed
-       run with benches waits for them (``folded_cascode:spec:*``)
+     - CI set-up built earlier. The benches run on the schematic in this
+       change, and the README gives the CI time on 8 and on 2 pinned cores.
+       The run on an extracted layout waits for it (``munvik:layout:*``)
    * - 7
      - Output swing at 1.62 V (stretch row)
      - At 1.62 V and 125 C the four stacked output devices get about 0.16 V
@@ -169,9 +178,10 @@ while the others were being checked.
        Where analysis and attempts show it out of reach it stays printed as
        unmet with its best figure.
      - output_swing stretch row at all 30 conditions
-     - Predicted in this change at 0.68 Vpp at fs, 125 C and 1.62 V, a miss
-       of the stretch row that the sizing prints. The row waits for the swing
-       bench (``folded_cascode:spec:*``)
+     - Predicted at 0.68 Vpp at fs, 125 C and 1.62 V. The swing bench gives
+       0.643 Vpp at ff, 125 C and 1.62 V on the schematic. The stretch row
+       is missed at every condition of 1.62 V and at ff, 125 C and 1.98 V
+       (0.997 Vpp)
    * - 8
      - 2 pi fault crashing instead of being caught
      - With 2 pi dropped the slew row took over and the sizing lowered the
@@ -184,8 +194,9 @@ while the others were being checked.
        27 MHz.
      - The gbw fault entry of sign-off, and a sizing test that the faulted
        design lies inside the input window
-     - The sizing keeps the pair's density when slew binds (built in this
-       change). The fault waits for the benches (``munvik:fault:gbw_two_pi``)
+     - Built in this change. Under the fault the sizing keeps the pair's
+       density and sizes a pair current of 138 uA a side against 226 uA, and
+       sign-off's ``gbw_two_pi`` entry fails the gbw row on the schematic
    * - 9
      - Guard-ring check passing with either pair ring
      - The pair's n-tap well ring sits inside a p-tap ring. A check that asks
@@ -233,7 +244,10 @@ while the others were being checked.
        last 10 ns of each half period.
      - A test that runs the step deck at two tolerances and requires the
        settling times to agree within 1 ns
-     - Not built yet (``folded_cascode:spec:*``)
+     - Built in this change (``step-bench-tolerance``, against reltol 1e-6
+       and a 10 ps step). On the schematic the default tolerances with a
+       0.1 ns step came within 5 ps of the tight run, and only a 1 ns step
+       missed, by about 3 ns
    * - 13
      - Multi-finger device unlike its layout
      - For nfet_01v8 at L = 0.15 um and VGS = 0.6 V one ``w=400 nf=80`` device
@@ -366,8 +380,9 @@ taken up with those parts.
        tests' bias.
      - The supply_current row and the sizing report's branch currents
      - Sizing and block check built in this change. The bias branches draw
-       75 uA of the 672 uA at the design point. The row waits for the loop
-       bench (``folded_cascode:spec:*``)
+       75 uA of the 672 uA at the design point, and the loop bench gives
+       672.27 uA there. The row waits for the layout
+       (``folded_cascode:spec:supply_current``)
    * - 18
      - ft from ngspice's cgg
      - ngspice's cgg of these models leaves out the overlaps, so gm/(2 pi
@@ -747,9 +762,10 @@ built yet.
        mirror's gate node through that step.
      - ``size-slew-design``, ``size-slew-order``, the slew row at 30
        conditions and the comparison of predicted and simulated slew
-     - Levels and slew model built in this change. The step bench and the
-       comparison wait (``folded_cascode:spec:*``,
-       ``munvik:characterisation:*``)
+     - Levels, slew model and step bench built in this change. The slow edge
+       of the schematic is 48.3 V/us at ff, 125 C and 1.62 V. The comparison
+       at every condition waits (``munvik:characterisation:*``), and section 9
+       gives it at three
    * - 27
      - GBW and gain sized at the wrong corner
      - The pair's gm/gds at L = 0.15 um is 5.7 at ff and 125 C against 11.5
@@ -761,8 +777,8 @@ built yet.
        ``size-finding-27-conditions``, and the gbw and dc_gain rows at 30
        conditions
      - Sizing built in this change. The least GBW (55.2 MHz) and the least
-       gain (57.5 dB) are both predicted at ff, 125 C and 1.62 V. The rows
-       wait for the loop bench (``folded_cascode:spec:*``)
+       gain (57.4 dB) are both predicted at ff, 125 C and 1.62 V, where the
+       schematic gives 55.68 MHz and 57.51 dB. The rows wait for the layout
    * - 28
      - The RC step budget was off by a factor of two
      - 30 step runs of 343 s each take 86 minutes of two cores.
@@ -771,7 +787,9 @@ built yet.
        fault entries count in the budget.
      - The step run timed on the first RC netlist of the whole OTA, and the
        CI time on two pinned cores
-     - Not built yet (``folded_cascode:spec:*``, ``munvik:layout:*``)
+     - The step run takes 0.83 s on the schematic and 10.3 s on a netlist
+       of every finger as a device of its own. The RC netlist waits for the
+       layout (``munvik:layout:*``)
    * - 29
      - The load mirror's diode node ran out of headroom
      - With the mirror at L = 1 um the diode-side node falls below the
@@ -876,3 +894,55 @@ The tests killed 18. The survivors and their cover are listed below.
    * - A branch current of exactly zero let through
      - None unless the rounded currents give a branch of exactly zero
      - None needed
+
+9. Predicted against simulated figures
+======================================
+
+The sizing's figures were compared with the benches on the schematic of the
+whole OTA. The simulated figures below come from the run ``signoff run
+signoff/folded_cascode.toml`` of this change (its ``spec/values.csv``), the
+predicted ones from ``design/folded_cascode/sizing.md``. The three conditions
+are the worst GBW condition and two others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Condition
+     - Gain dB, predicted / simulated
+     - GBW MHz
+     - Phase margin deg
+     - Slew V/us, rising and falling
+   * - ff, 125 C, 1.62 V
+     - 57.4 / 57.51
+     - 55.2 / 55.68
+     - 73.7 / 75.21
+     - 54.4, 51.4 / 48.33, 53.87
+   * - ss, -40 C, 1.62 V
+     - 64.0 / 64.06
+     - 97.1 / 96.35
+     - 67.8 / 67.86
+     - 52.3, 51.5 / 52.37, 58.26
+   * - tt, 27 C, 1.98 V
+     - 61.7 / 61.83
+     - 78.8 / 79.00
+     - 70.4 / 71.17
+     - 55.8, 53.9 / 59.78, 60.00
+
+Over all 30 conditions the worst ratio of predicted to simulated figure is
+0.998 for the gain, 0.991 for GBW, 0.975 for the phase margin, 1.001 for the
+supply current, 0.866 for the slew rate (at sf, -40 C and 1.98 V), 1.073 for
+the output swing and 0.524 for the input noise at 1 MHz. The noise
+prediction counts thermal noise alone, and the simulated figure holds the
+flicker noise that the tables do not describe. The slew model leaves out the
+tail node and the folding nodes, and its fastest edge lies 8 to 13% under the
+bench's. Both are taken up with the sizer's accuracy in the characterisation
+(``munvik:characterisation:*``).
+
+The offset budget of ``sizing.md`` at tt, 27 C and 1.8 V is 1.599 mV (the pair
+1.367 mV, the sinks 0.508 mV and the load mirror 0.656 mV). The run
+``signoff sim signoff/folded_cascode.toml offset --corner tt --schematic
+--samples 30 --at vdd=1.8`` gave a sigma of 1.75 mV over 30 samples, so the
+budget lies 9% under the Monte Carlo, inside the 13% that a sigma of 30
+samples carries. Over the six tt conditions of the sign-off run the sigma runs
+from 1.718 to 1.778 mV against the 3 mV row.

@@ -9,9 +9,18 @@
 namespace eval ::munvik::cells {
     namespace export load_sizing describe names
 
+    # in build order, the groups ahead of the top cell that places them
     variable builders [dict create \
-        input_pair  ::munvik::cells::input_pair \
-        sink_mirror ::munvik::cells::sink_mirror]
+        input_pair     ::munvik::cells::input_pair \
+        sink_mirror    ::munvik::cells::sink_mirror \
+        cascodes       ::munvik::cells::cascodes \
+        load_mirror    ::munvik::cells::load_mirror \
+        tail_mirror    ::munvik::cells::tail_mirror \
+        bias           ::munvik::cells::bias \
+        folded_cascode ::munvik::cells::folded_cascode]
+
+    # cells with a layout
+    variable laid_out {input_pair sink_mirror}
 }
 
 # ------------------------------------------------------------------------------
@@ -105,10 +114,21 @@ proc ::munvik::cells::row_count {sizing cell} {
 #            fingers of one device around their drain (the letter D stands
 #            for two dummy fingers)
 #   letters  dict from unit letter to device name
+# A group cell without a layout has no rows or letters and no dummies. The
+# top cell has no devices either, but instances: list of dicts of name and
+# description (that of a group cell, whose ports are also the top's nets).
 
-proc ::munvik::cells::names {} {
+# The cells with every view, or with `names schematic` all cells. The
+# default stays the laid-out set, so that a layout run without cell names
+# never reaches a cell that has no layout yet.
+proc ::munvik::cells::names {{view layout}} {
     variable builders
-    return [dict keys $builders]
+    variable laid_out
+    switch -- $view {
+        layout    { return $laid_out }
+        schematic { return [dict keys $builders] }
+        default   { error "no cell view named $view; views are layout, schematic" }
+    }
 }
 
 proc ::munvik::cells::describe {sizing cell} {
@@ -264,4 +284,104 @@ proc ::munvik::cells::sink_mirror {sizing} {
                      fingers [expr {2 * $count + 2 * $dummy_units}] net vss] \
         rows    $rows \
         letters {A sink_p B sink_n R reference}
+}
+
+# ------------------------------------------------------------------------------
+#  Cascodes
+# ------------------------------------------------------------------------------
+
+proc ::munvik::cells::cascodes {sizing} {
+    set ncas [role $sizing cascodes ncas]
+    dict create \
+        name    cascodes \
+        ports   {fold_p fold_n mirror_gate out vcn vss} \
+        devices [list \
+            [device ncas_p $ncas mirror_gate vcn fold_p vss] \
+            [device ncas_n $ncas out         vcn fold_n vss]] \
+        dummies {}
+}
+
+# ------------------------------------------------------------------------------
+#  Load mirror
+# ------------------------------------------------------------------------------
+# Wide-swing cascode mirror, its gate taken from the cascode drain of the
+# diode side
+
+proc ::munvik::cells::load_mirror {sizing} {
+    set top  [role $sizing load_mirror top]
+    set pcas [role $sizing load_mirror pcas]
+    dict create \
+        name    load_mirror \
+        ports   {mirror_gate out vcp vdd} \
+        devices [list \
+            [device top_p  $top  mirror_p    mirror_gate vdd      vdd] \
+            [device top_n  $top  mirror_n    mirror_gate vdd      vdd] \
+            [device pcas_p $pcas mirror_gate vcp         mirror_p vdd] \
+            [device pcas_n $pcas out         vcp         mirror_n vdd]] \
+        dummies {}
+}
+
+# ------------------------------------------------------------------------------
+#  Tail mirror
+# ------------------------------------------------------------------------------
+
+proc ::munvik::cells::tail_mirror {sizing} {
+    set tail  [role $sizing tail_mirror tail]
+    set diode [role $sizing tail_mirror diode]
+    dict create \
+        name    tail_mirror \
+        ports   {tail vbp vdd} \
+        devices [list \
+            [device tail       $tail  tail vbp vdd vdd] \
+            [device tail_diode $diode vbp  vbp vdd vdd]] \
+        dummies {}
+}
+
+# ------------------------------------------------------------------------------
+#  Bias
+# ------------------------------------------------------------------------------
+# The reference current enters a diode, whose mirrors feed the PMOS tail
+# diode and the PMOS cascode bias. The tail gate in turn sources the NMOS
+# cascode bias and the sink diode, whose cascode holds the sink reference
+# drain at the sinks' drain voltage.
+
+proc ::munvik::cells::bias {sizing} {
+    set devices {}
+    foreach {name role drain gate source body} {
+        bias_input    input         ibias      ibias  vss        vss
+        tail_feed     tail_feed     vbp        ibias  vss        vss
+        pcas_feed     pcas_feed     vcp        ibias  vss        vss
+        pcas_bias     pcas_bias     vcp        vcp    vdd        vdd
+        ncas_source   ncas_source   vcn        vbp    vdd        vdd
+        ncas_bias     ncas_bias     vcn        vcn    ncas_foot  vss
+        ncas_foot     ncas_foot     ncas_foot  vcn    vss        vss
+        sink_source   sink_source   vbn        vbp    vdd        vdd
+        sink_cascode  sink_cascode  vbn        vcn    reference  vss
+    } {
+        lappend devices [device $name [role $sizing bias $role] \
+                             $drain $gate $source $body]
+    }
+    dict create \
+        name    bias \
+        ports   {ibias vbp vcp vcn vbn reference vdd vss} \
+        devices $devices \
+        dummies {}
+}
+
+# ------------------------------------------------------------------------------
+#  Folded cascode
+# ------------------------------------------------------------------------------
+# The top cell places one instance of each group, every group port on the
+# net of its own name.
+
+proc ::munvik::cells::folded_cascode {sizing} {
+    set instances {}
+    foreach cell {input_pair sink_mirror cascodes load_mirror tail_mirror bias} {
+        lappend instances [dict create name x$cell \
+            description [describe $sizing $cell]]
+    }
+    dict create \
+        name      folded_cascode \
+        ports     {vdd vss inp inn out ibias} \
+        instances $instances
 }

@@ -27,6 +27,8 @@ namespace eval ::munvik::xschem {
         device_first    280 \
         device_pitch    280 \
         device_row      60 \
+        instance_first  400 \
+        instance_pitch  440 \
         stub            40 \
         symbol_pitch    20 \
         symbol_half     80 \
@@ -75,6 +77,9 @@ proc ::munvik::xschem::check_description {description} {
     if {[catch {dict size $description}]} {
         error "cell description is not a dict"
     }
+    if {[dict exists $description instances]} {
+        return [check_top $description]
+    }
     foreach key {name ports devices dummies} {
         if {![dict exists $description $key]} {
             error "cell description has no $key"
@@ -82,17 +87,7 @@ proc ::munvik::xschem::check_description {description} {
     }
     set cell [dict get $description name]
     check_name "cell name" $cell
-
-    set ports [dict get $description ports]
-    if {[catch {llength $ports} count] || $count == 0} {
-        error "cell description: $cell has no ports"
-    }
-    foreach port $ports {
-        check_name "$cell port" $port
-    }
-    if {[llength [lsort -unique $ports]] != [llength $ports]} {
-        error "cell description: $cell names a port twice in {$ports}"
-    }
+    check_ports $description
 
     set devices [dict get $description devices]
     if {[catch {llength $devices} count] || $count == 0} {
@@ -132,6 +127,64 @@ proc ::munvik::xschem::check_description {description} {
     }
 }
 
+proc ::munvik::xschem::check_ports {description} {
+    set cell  [dict get $description name]
+    set ports [dict get $description ports]
+    if {[catch {llength $ports} count] || $count == 0} {
+        error "cell description: $cell has no ports"
+    }
+    foreach port $ports {
+        check_name "$cell port" $port
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "cell description: $cell names a port twice in {$ports}"
+    }
+}
+
+# A top cell holds instances of described cells, and every port of an
+# instance is wired to the net of the same name.
+proc ::munvik::xschem::check_top {description} {
+    foreach key {name ports instances} {
+        if {![dict exists $description $key]} {
+            error "cell description has no $key"
+        }
+    }
+    set cell [dict get $description name]
+    check_name "cell name" $cell
+    check_ports $description
+
+    set instances [dict get $description instances]
+    if {[catch {llength $instances} count] || $count == 0} {
+        error "cell description: $cell has no instances"
+    }
+    set names {}
+    set nets  {}
+    foreach instance $instances {
+        if {[catch {dict size $instance}] || ![dict exists $instance name]
+            || ![dict exists $instance description]} {
+            error "cell description: $cell has an instance that is not a\
+                   dict with a name and a description"
+        }
+        set name [dict get $instance name]
+        check_name "$cell instance" $name
+        if {$name in $names} {
+            error "cell description: $cell instance name $name is taken"
+        }
+        lappend names $name
+        set child [dict get $instance description]
+        check_description $child
+        if {[dict get $child name] eq $cell} {
+            error "cell description: $cell places itself"
+        }
+        lappend nets {*}[dict get $child ports]
+    }
+    foreach port [dict get $description ports] {
+        if {$port ni $nets} {
+            error "cell description: $cell port $port reaches no instance"
+        }
+    }
+}
+
 # ------------------------------------------------------------------------------
 #  Text helpers
 # ------------------------------------------------------------------------------
@@ -157,10 +210,25 @@ proc ::munvik::xschem::header {file} {
 #  Port directions
 # ------------------------------------------------------------------------------
 # A port on gates alone is an input and one on drains alone an output. Every
-# other port, and one that reaches no device, is drawn as inout.
+# other port, and one that reaches no device, is drawn as inout. A port of a
+# top cell takes the kind that the pins on its net share.
 
 proc ::munvik::xschem::port_kind {description port} {
     variable terminals
+    if {[dict exists $description instances]} {
+        set seen {}
+        foreach instance [dict get $description instances] {
+            set child [dict get $instance description]
+            if {$port in [dict get $child ports]} {
+                lappend seen [port_kind $child $port]
+            }
+        }
+        set seen [lsort -unique $seen]
+        if {$seen in {ipin opin}} {
+            return $seen
+        }
+        return iopin
+    }
     set seen {}
     foreach device [dict get $description devices] {
         foreach terminal $terminals {
@@ -222,6 +290,32 @@ proc ::munvik::xschem::instance {x y spec name nets} {
     return $lines
 }
 
+# Group symbols in a row, each pin led out to a label of its net
+proc ::munvik::xschem::placements {description} {
+    variable drawing
+    set stub [dict get $drawing stub]
+    set x    [dict get $drawing instance_first]
+    set lines {}
+    foreach instance [dict get $description instances] {
+        set name  [dict get $instance name]
+        set child [dict get $instance description]
+        lappend lines "C {[dict get $child name].sym} $x 0 0 0 {name=$name}"
+        dict for {port place} [dict get [pin_places $child] pins] {
+            lassign $place sign y
+            set x0 [expr {$x + $sign * ([dict get $drawing symbol_half]
+                                        + [dict get $drawing symbol_lead])}]
+            set x1 [expr {$x0 + $sign * $stub}]
+            set y  [number $y]
+            set flip [expr {$sign > 0}]
+            lappend lines "N $x0 $y $x1 $y {lab=$port}"
+            lappend lines "C {devices/lab_pin.sym} $x1 $y 0 $flip\
+                           {name=l_${name}_$port sig_type=std_logic lab=$port}"
+        }
+        incr x [dict get $drawing instance_pitch]
+    }
+    return $lines
+}
+
 proc ::munvik::xschem::write_schematic {description path} {
     variable drawing
     variable terminals
@@ -237,6 +331,12 @@ proc ::munvik::xschem::write_schematic {description path} {
         set kind [port_kind $description $port]
         lappend lines "C {devices/$kind.sym} 0 $y 0 0 {name=p[incr index] lab=$port}"
         incr y [dict get $drawing port_pitch]
+    }
+
+    if {[dict exists $description instances]} {
+        lappend lines {*}[placements $description]
+        ::munvik::write_file $path [join $lines \n]\n
+        return
     }
 
     # devices
@@ -267,15 +367,12 @@ proc ::munvik::xschem::write_schematic {description path} {
 # Inputs on the left and the other ports on the right. The pin boxes follow
 # the description's port order, which xschem takes as the .subckt order.
 
-proc ::munvik::xschem::write_symbol {description path} {
+# Row count of the symbol, and the side (-1 left, 1 right) and height of
+# each pin in port order
+proc ::munvik::xschem::pin_places {description} {
     variable drawing
-    check_description $description
-    set cell  [dict get $description name]
-    set ports [dict get $description ports]
-
     set pitch [dict get $drawing symbol_pitch]
-    set half  [dict get $drawing symbol_half]
-    set lead  [dict get $drawing symbol_lead]
+    set ports [dict get $description ports]
 
     set left  {}
     set right {}
@@ -286,7 +383,35 @@ proc ::munvik::xschem::write_symbol {description path} {
             lappend right $port
         }
     }
-    set rows   [expr {max([llength $left], [llength $right], 1)}]
+    set rows [expr {max([llength $left], [llength $right], 1)}]
+    set top  [expr {-$pitch * ($rows + 1) / 2.0}]
+
+    set places [dict create]
+    foreach port $ports {
+        dict set places $port {}
+    }
+    foreach side {left right} sign {-1 1} {
+        set index 0
+        foreach port [set $side] {
+            dict set places $port [list $sign [expr {$top + $pitch * ($index + 1)}]]
+            incr index
+        }
+    }
+    dict create rows $rows pins $places
+}
+
+proc ::munvik::xschem::write_symbol {description path} {
+    variable drawing
+    check_description $description
+    set cell  [dict get $description name]
+    set ports [dict get $description ports]
+
+    set pitch [dict get $drawing symbol_pitch]
+    set half  [dict get $drawing symbol_half]
+    set lead  [dict get $drawing symbol_lead]
+
+    set places [pin_places $description]
+    set rows   [dict get $places rows]
     set top    [expr {-$pitch * ($rows + 1) / 2.0}]
     set bottom [expr {-$top}]
 
@@ -307,13 +432,15 @@ proc ::munvik::xschem::write_symbol {description path} {
     lappend lines "L 4 $x1 $y1 $x0 $y1 {}"
     lappend lines "L 4 $x0 $y1 $x0 $y0 {}"
 
-    # leads, pin names and labels
+    # leads, pin names and labels, the left side first
     set leads {}
     set boxes [dict create]
-    foreach side {left right} sign {-1 1} {
-        set index 0
-        foreach port [set $side] {
-            set y    [expr {$top + $pitch * ($index + 1)}]
+    foreach sign {-1 1} {
+        dict for {port place} [dict get $places pins] {
+            lassign $place side y
+            if {$side != $sign} {
+                continue
+            }
             set edge [expr {$sign * $half}]
             set end  [expr {$sign * ($half + $lead)}]
             set kind [port_kind $description $port]
@@ -323,10 +450,9 @@ proc ::munvik::xschem::write_symbol {description path} {
                 [number [expr {$y + 2.5}]] {name=$port dir=$direction}"
             lappend leads "L 7 [number $end] [number $y] [number $edge] [number $y] {}"
             set text [expr {$edge - $sign * 5}]
-            set flip [expr {$side eq "right"}]
+            set flip [expr {$sign > 0}]
             lappend leads "T {$port} [number $text] [number [expr {$y - 5}]]\
                 0 $flip 0.2 0.2 {}"
-            incr index
         }
     }
     foreach port $ports {
@@ -370,24 +496,57 @@ proc ::munvik::xschem::symbol_pins {path} {
     return $pins
 }
 
-proc ::munvik::xschem::schematic_instances {path} {
-    set names {}
+# Instance names and symbols of a schematic, pins and labels left out
+proc ::munvik::xschem::schematic_symbols {path} {
+    set placed {}
     set channel [open $path r]
     try {
         foreach line [split [read $channel] \n] {
             if {[regexp {^C \{([^\}]+)\} .*\{name=([^ \}]+)} $line -> symbol name]
                 && ![string match devices/* $symbol]} {
-                lappend names $name
+                lappend placed $name $symbol
             }
         }
     } finally {
         close $channel
     }
-    return $names
+    return $placed
 }
 
-# Joins continuation lines and returns the .subckt ports, the instance names
-# and the count of .ends lines.
+proc ::munvik::xschem::schematic_instances {path} {
+    dict keys [schematic_symbols $path]
+}
+
+# Cells placed from the views folder, each with its symbol pins and its own
+# instance names, the cells they place in turn included
+proc ::munvik::xschem::schematic_children {path views} {
+    set children [dict create]
+    foreach symbol [dict values [schematic_symbols $path]] {
+        if {[string first / $symbol] >= 0} {
+            continue
+        }
+        set cell [file rootname $symbol]
+        if {[dict exists $children $cell]} {
+            continue
+        }
+        set schematic [file join $views $cell.sch]
+        foreach view [list [file join $views $symbol] $schematic] {
+            if {![file readable $view]} {
+                error "xschem view $view cannot be read"
+            }
+        }
+        dict set children $cell [list [symbol_pins [file join $views $symbol]] \
+            [schematic_instances $schematic]]
+        dict for {inner entry} [schematic_children $schematic $views] {
+            dict set children $inner $entry
+        }
+    }
+    return $children
+}
+
+# Joins continuation lines and returns the subcircuits (each a list of name,
+# ports and instance names), the instances outside any subcircuit, the count
+# of .ends lines and the lines that name a missing symbol.
 proc ::munvik::xschem::read_netlist {text} {
     set cards {}
     foreach line [split $text \n] {
@@ -398,7 +557,8 @@ proc ::munvik::xschem::read_netlist {text} {
         }
     }
     set subckts   {}
-    set instances {}
+    set outside   {}
+    set inside    0
     set ends      0
     set missing   {}
     foreach card $cards {
@@ -411,48 +571,92 @@ proc ::munvik::xschem::read_netlist {text} {
                     lappend ports $word
                 }
             }
-            lappend subckts [list [lindex $words 1] $ports]
+            lappend subckts [list [lindex $words 1] $ports {}]
+            set inside 1
         } elseif {$first eq ".ends"} {
             incr ends
+            set inside 0
         } elseif {[string match {x*} $first]} {
-            lappend instances [lindex $words 0]
+            if {$inside} {
+                set entry [lindex $subckts end]
+                lset subckts end 2 [linsert [lindex $entry 2] end [lindex $words 0]]
+            } else {
+                lappend outside [lindex $words 0]
+            }
         }
         if {[string match {*IS MISSING*} $card]} {
             lappend missing [string trim $card]
         }
     }
-    dict create subckts $subckts instances $instances ends $ends missing $missing
+    dict create subckts $subckts outside $outside ends $ends missing $missing
 }
 
-proc ::munvik::xschem::check_netlist {cell text pins names} {
-    set netlist [read_netlist $text]
-    set subckts [dict get $netlist subckts]
-    if {[llength $subckts] != 1} {
-        error "netlist of $cell holds [llength $subckts] .subckt lines, not 1"
-    }
-    lassign [lindex $subckts 0] name ports
-    if {$name ne $cell} {
-        error "netlist of $cell defines .subckt $name"
-    }
+# Holds one subcircuit to its symbol pins and schematic instances. A device
+# is netlisted with the X prefix before its name, a subcircuit instance
+# under its own name.
+proc ::munvik::xschem::check_subckt {cell entry pins names} {
+    lassign $entry name ports instances
     if {$ports ne $pins} {
         error "netlist of $cell has ports {$ports}, its symbol has {$pins}"
     }
-    if {[dict get $netlist ends] != 1} {
-        error "netlist of $cell has no single .ends"
-    }
-    if {[llength [dict get $netlist missing]]} {
-        error "netlist of $cell lacks symbols:\
-               [join [dict get $netlist missing] {; }]"
-    }
-    set instances [dict get $netlist instances]
     foreach name $names {
-        if {"X$name" ni $instances} {
-            error "netlist of $cell has no instance X$name"
+        if {![string match -nocase x* $name]} {
+            set name X$name
+        }
+        if {$name ni $instances} {
+            error "netlist of $cell has no instance $name"
         }
     }
     if {[llength $instances] != [llength $names]} {
         error "netlist of $cell has [llength $instances] instances, its\
                schematic [llength $names]"
+    }
+}
+
+# The top subcircuit comes first, then one for each child cell, a dict from
+# cell to its symbol pins and instance names.
+proc ::munvik::xschem::check_netlist {cell text pins names {children {}}} {
+    set netlist [read_netlist $text]
+    set subckts [dict get $netlist subckts]
+    set expected [expr {1 + [dict size $children]}]
+    if {[llength $subckts] != $expected} {
+        error "netlist of $cell holds [llength $subckts] .subckt lines, not\
+               $expected"
+    }
+    set top [lindex $subckts 0]
+    if {[lindex $top 0] ne $cell} {
+        error "netlist of $cell defines .subckt [lindex $top 0]"
+    }
+    if {[dict get $netlist ends] != $expected} {
+        if {$expected == 1} {
+            error "netlist of $cell has no single .ends"
+        }
+        error "netlist of $cell has [dict get $netlist ends] .ends lines,\
+               not $expected"
+    }
+    if {[llength [dict get $netlist missing]]} {
+        error "netlist of $cell lacks symbols:\
+               [join [dict get $netlist missing] {; }]"
+    }
+    if {[llength [dict get $netlist outside]]} {
+        error "netlist of $cell has instances outside its subcircuits:\
+               [join [dict get $netlist outside] {, }]"
+    }
+    check_subckt $cell $top $pins $names
+
+    set defined [dict create]
+    foreach entry [lrange $subckts 1 end] {
+        set name [lindex $entry 0]
+        if {![dict exists $children $name]} {
+            error "netlist of $cell defines .subckt $name, which it places\
+                   nowhere"
+        }
+        if {[dict exists $defined $name]} {
+            error "netlist of $cell defines .subckt $name twice"
+        }
+        dict set defined $name 1
+        lassign [dict get $children $name] child_pins child_names
+        check_subckt $name $entry $child_pins $child_names
     }
 }
 
@@ -467,13 +671,15 @@ proc ::munvik::xschem::netlist {cell views netlists} {
     file delete $final
 
     # inputs
-    set schematic [file normalize [file join $views $cell.sch]]
-    set symbol    [file normalize [file join $views $cell.sym]]
+    set views     [file normalize $views]
+    set schematic [file join $views $cell.sch]
+    set symbol    [file join $views $cell.sym]
     foreach path [list $schematic $symbol] {
         if {![file readable $path]} {
             error "xschem view $path cannot be read"
         }
     }
+    set children [schematic_children $schematic $views]
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set, so the kit's xschemrc cannot be found"
     }
@@ -498,7 +704,9 @@ proc ::munvik::xschem::netlist {cell views netlists} {
         --tcl {set undo_type memory; set top_is_subckt 1; set spiceprefix 1} \
         -o $directory -N $partial $schematic]
     try {
-        if {[catch {exec {*}$command </dev/null 2>@1} output options]} {
+        # xschem finds a group symbol beside the top schematic only from
+        # the working folder, as the kit's library path does not hold it
+        if {[catch {run_in $views $command} output options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] eq "CHILDSTATUS"} {
                 set status "exit status [lindex $code 2]"
@@ -520,10 +728,20 @@ proc ::munvik::xschem::netlist {cell views netlists} {
         set text [read $channel]
         close $channel
         check_netlist $cell $text [symbol_pins $symbol] \
-            [schematic_instances $schematic]
+            [schematic_instances $schematic] $children
         file rename -force $path $final
     } finally {
         file delete [file join $directory $partial]
     }
     return $final
+}
+
+proc ::munvik::xschem::run_in {folder command} {
+    set saved [pwd]
+    cd $folder
+    try {
+        exec {*}$command </dev/null 2>@1
+    } finally {
+        cd $saved
+    }
 }

@@ -269,7 +269,8 @@ test toml-6.3 {sign-off set-up reads whole} -body {
     list [dict get $doc include] [dict get $doc library cells] \
         [llength [dict get $doc fault]] \
         [dict get [lindex [dict get $doc cell] end] layout]
-} -result {signoff/folded_cascode.limits.toml {input_pair sink_mirror folded_cascode} 3 {}}
+} -result {signoff/folded_cascode.limits.toml {input_pair sink_mirror cascodes\
+    load_mirror tail_mirror bias folded_cascode} 6 {}}
 
 # ------------------------------------------------------------------------------
 #  Garbled and missing files

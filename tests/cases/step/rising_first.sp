@@ -1,0 +1,18 @@
+* rising edge first, with known slopes and settling
+* ==============================================================================
+*  rising_first.sp   Stepped follower waveforms, rising edge first
+* ==============================================================================
+
+* output
+Vout   out 0 pwl(0 0.6 3n 0.6 11n 1.0 12n 1.001 32n 1.0
++               53n 1.0 63n 0.6 64n 0.599 70n 0.6004 80n 0.6 101n 0.6)
+
+* shift, stepped up at 1 ns and down at 51 ns
+Vshift out inn pwl(0 0.1 1n 0.1 2n 0.5 51n 0.5 52n 0.1 101n 0.1)
+
+.control
+set num_threads=1
+tran 10p 101n 0 10p
+.include benches/measure/step.ctl
+.endc
+.end

@@ -68,8 +68,12 @@ pending list, and such a block is not signed off.
 
 ## 3. Cells
 
-The group cells below are laid out and signed off on their own. Their ports
-are listed in subcircuit order.
+The whole OTA `folded_cascode` places six group cells. Its pins, in
+subcircuit order, are `vdd`, `vss`, `inp`, `inn`, `out` and `ibias` (the
+10 uA reference, flowing into the pin and out through `vss`), and its symbol
+is the hand-over symbol, which simulates in xschem with the kit's symbols.
+The group cells below are signed off on their own, and their ports are listed
+in subcircuit order. Only `input_pair` and `sink_mirror` are laid out yet.
 
 | cell | port | function |
 |------|------|----------|
@@ -81,6 +85,17 @@ are listed in subcircuit order.
 | | `vbn` | common gate of the sinks and the reference |
 | | `reference` | drain of the reference, held at the sinks' drain voltage by the bias cell's low-voltage cascode |
 | | `vss` | sources, substrate and p-tap ring |
+| `cascodes` | `fold_p`, `fold_n` | sources of the two NMOS cascodes |
+| | `mirror_gate`, `out` | their drains, the load mirror's diode side and the output |
+| | `vcn`, `vss` | common gate and substrate |
+| `load_mirror` | `mirror_gate` | gate of the top devices and drain of the diode-side cascode |
+| | `out` | drain of the output-side cascode |
+| | `vcp`, `vdd` | cascode gate, and sources and n-well |
+| `tail_mirror` | `tail`, `vbp`, `vdd` | tail drain, the diode's gate and drain, sources and n-well |
+| `bias` | `ibias` | the reference's diode |
+| | `vbp`, `vcp`, `vcn`, `vbn` | tail, PMOS cascode, NMOS cascode and sink gate voltages |
+| | `reference` | source of the sinks' low-voltage cascode, to the sink reference's drain |
+| | `vdd`, `vss` | supplies |
 
 ## 4. Tables
 
@@ -240,7 +255,39 @@ difference at equal current. ngspice 45 takes the seed of a netlist's random
 draws from `.option seed` in the deck, not from `set rndseed` in its init
 file, so a seeded run gets both.
 
-## 7. Layout
+## 7. Benches
+
+Every bench is a plain ngspice deck under `benches/` that includes
+`benches/levels.inc`, places `folded_cascode` as `Xdut`, feeds it from
+`{vdd}` through a zero-volt sense source, and takes the 10 uA reference from
+the supply node, so the supply current excludes it. Each deck pulls its
+measurement lines from `benches/measure/` with an `.include` inside its
+`.control` section, and the tests run the very same lines on decks of known
+answer. Each figure is printed as `name = number` in the unit of its row.
+
+| bench | configuration | figures |
+|-------|---------------|---------|
+| `loop` | shifted follower, loop broken beside the shift source by a voltage and a current injection, combined by Middlebrook's formula | `gain_db` at 10 Hz, `gbw_mhz`, `pm_deg`, `idd_ua` |
+| `step` | shifted follower, the shift source stepped from 0.28 V to 0.68 V and back with 1 ns edges | `slew_vus` and `settle_ns`, rising edge first |
+| `psrr` | shifted follower, AC on the supply | `psrr_db` at 1 MHz |
+| `cmrr` | shifted follower with one AC source in series with both inputs, beside a reference follower driven at `inp` alone | `cmrr_db` at 1 MHz, the closed loop divided out |
+| `noise` | shifted follower, `.noise` | `vn_nv` input-referred at 1 MHz |
+| `offset` | shifted follower, one mismatch sample a run | `vos_mv`, output less input less the shift |
+| `swing` | inverting gain of one, the drive ramped at 5 mV/us in a transient | `swing_vpp`, the output range where the open-loop gain holds 50 dB |
+
+The step deck sets `reltol=1e-5` and a 20 ps largest step. The settling time
+runs from the input edge to the last time the output leaves a band of 0.1% of
+the step, centred on the output's mean over the last 10 ns of its half period.
+The swing bench ramps in a transient because a `.dc` sweep of this OTA under
+the kit's `ngbehavior=hsa` solved every point from the start with gmin
+stepping and took 174 s a run, where the ramp takes about 2 s.
+
+Sign-off runs every bench at the five process corners, at -40, 27 and 125 C
+and at 1.62 and 1.98 V, and the offset bench with 30 mismatch samples. Until
+the whole OTA is laid out, it holds each row on the schematic netlist
+`build/netlist/folded_cascode.spice`.
+
+## 8. Layout
 
 Every device is drawn as fingers of 5 um, and the schematic repeats that
 finger (`W=5 nf=1` with `mult`) so that it simulates like the extracted
@@ -284,7 +331,7 @@ sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
 RC-extracted currents, loads and ratios stand beside the schematic's in
 "Munvik design review", section 4.
 
-## 8. State
+## 9. State
 
 The table below gives what is built. Everything else of the specification is
 open and stands as a row of `signoff/pending`.
@@ -292,13 +339,33 @@ open and stands as a row of `signoff/pending`.
 | part | state |
 |------|-------|
 | cells `input_pair` and `sink_mirror` | schematic, symbol and layout, DRC, LVS and RC extraction clean in sign-off |
+| cells `cascodes`, `load_mirror`, `tail_mirror`, `bias` and `folded_cascode` | schematic and symbol, not laid out yet |
 | sizing | `munvik size` from the tables, the limits and the targets, with the whole bias network, its prediction at the 30 conditions and the block check at three; `tests/cases/provisional_sizing.tcl` stays a test input only |
+| benches | all seven, every row measured by sign-off on the schematic at the 30 conditions and the offset row with 30 samples |
 | guard-ring check | `munvik check guard_rings`, with its tests |
-| planted faults | layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
+| planted faults | GBW equation without 2 pi, tail width cut to a quarter (failing slew and GBW), layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, worked examples, prediction check | built, with their tests |
-| schematics of the other cells and the whole OTA, benches, whole-OTA layout, hand-over views | not built yet |
+| layout of the other cells and of the whole OTA, hand-over LEF, Verilog-A model and datasheet | not built yet |
 
-## 9. CI time
+Every binding row is met on the schematic at all 30 conditions in the run
+`signoff run signoff/folded_cascode.toml` of this change, and each stays
+pending until the whole OTA is laid out. The worst figures are given below.
+
+| row | limit | worst on the schematic | condition |
+|-----|-------|------------------------|-----------|
+| dc_gain | min 50 dB | 57.51 dB | ff, 125 C, 1.62 V |
+| gbw | min 50 MHz | 55.68 MHz | ff, 125 C, 1.62 V |
+| phase_margin | min 60 deg | 67.20 deg | ss, -40 C, 1.98 V |
+| supply_current | max 800 uA | 695.5 uA | ff, 125 C, 1.98 V |
+| slew | min 30 V/us | 48.33 V/us | ff, 125 C, 1.62 V |
+| offset_sigma | max 3 mV | 1.778 mV (30 samples) | tt, -40 C, 1.62 V |
+| output_swing (stretch) | min 1.0 Vpp | 0.643 Vpp, missed | ff, 125 C, 1.62 V |
+| input_noise (stretch) | max 20 nV/rtHz | 12.08 nV/rtHz | ff, 125 C, 1.62 V |
+| settling (stretch) | max 40 ns | 26.24 ns | ff, 125 C, 1.62 V |
+| psrr (stretch) | none | 56.37 to 63.94 dB | |
+| cmrr (stretch) | none | 77.18 to 85.65 dB | |
+
+## 10. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
 clone. The run of commit d2102f6 builds the characterisation and mismatch
