@@ -946,3 +946,32 @@ The offset budget of ``sizing.md`` at tt, 27 C and 1.8 V is 1.599 mV (the pair
 budget lies 9% under the Monte Carlo, inside the 13% that a sigma of 30
 samples carries. Over the six tt conditions of the sign-off run the sigma runs
 from 1.718 to 1.778 mV against the 3 mV row.
+
+10. Review of the schematics and the measurement lines
+=======================================================
+
+A draw of 20 mutants (seed 20261227, one mutation on each of 20 lines drawn
+from the 170 lines of munvik/cells.tcl, munvik/xschem.tcl and the seven
+measurement files of ``benches/measure/`` that hold a comparison, an operator
+or a constant) was run against ``tests/xschem.test`` for the Tcl files and
+against ``tests/loop.test``, ``tests/step.test`` or ``tests/benches.test``
+for the measurement files. The tests killed 17. The survivors and their
+cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Survivor
+     - Effect
+     - Cover now
+   * - A size file's current of zero let through
+     - Vias sized for no current
+     - ``layout-zero-current``
+   * - One row too many in the sink mirror's pattern
+     - A row of units with no place in the array
+     - ``layout-sink-*`` of ``tests/layout.test``, which the draw did not
+       run for this file, failed on it
+   * - Half the groups of the pair's rows
+     - The pair drawn with half its fingers
+     - ``layout-pair-*`` of ``tests/layout.test``, as above

@@ -642,4 +642,12 @@ test layout-garbled-sizing {a size file with a bad finger count fails} -body {
     ::munvik::cells::load_sizing $path
 } -returnCodes error -match glob -result {*fingers 'eight' is not a positive whole number}
 
+test layout-zero-current {a size file with a current of zero fails} -body {
+    set path [file join $work zero_current.tcl]
+    set channel [open $path w]
+    puts $channel {set sizing {input_pair {pair {model pfet_01v8 width 5 length 0.15 fingers 8 current 0}}}}
+    close $channel
+    ::munvik::cells::load_sizing $path
+} -returnCodes error -match glob -result {*pair current '0' is not a positive number}
+
 cleanupTests
