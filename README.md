@@ -368,16 +368,18 @@ pending until the whole OTA is laid out. The worst figures are given below.
 ## 10. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone. The run of commit d2102f6 builds the characterisation and mismatch
-tables from nothing, sizes the folded cascode and runs the block check and
-the prediction check of four topologies. It holds no bench yet, so it is a
-point of the budget and not its measure. Its two-core time was not taken.
+clone. The run of commit 2b7c8a3 builds the characterisation and mismatch
+tables from nothing, sizes the folded cascode, draws and netlists every cell,
+runs the test suite and then sign-off whole, with every bench at the 30
+conditions on the schematic, the offset row with 30 samples and six faults.
+Its rows run on the schematic, so the time on an extracted layout is still
+to be taken.
 
 | commit | cores | how | time |
 |--------|-------|-----|------|
-| d2102f6 | 8 | the whole machine | 463 s |
-| 681ca61 | 8 | the whole machine, before the sizing | 302 s |
-| 681ca61 | 2 | pinned with `taskset -c 0,1`, before the sizing | 466 s |
+| 2b7c8a3 | 8 | the whole machine | 532 s |
+| 2b7c8a3 | 2 | pinned with `taskset -c 0,1` | 857 s |
+| d2102f6 | 8 | the whole machine, before the benches | 463 s |
 
 `make bench-tables` on a clean clone of commit 83c0d6b, whose table code is
 that of 681ca61, built the 30 decks on 8 workers in 170 s of wall time and
