@@ -13,7 +13,7 @@ VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).s
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUT  := $(foreach cell,$(PLANNED),build/layout/$(cell).gds)
 
-.PHONY: all tables bench-tables design schematic layout check test signoff clean
+.PHONY: all tables bench-tables design schematic characterise layout check test signoff clean
 
 # ------------------------------------------------------------------------------
 #  Main job
@@ -36,6 +36,11 @@ design: tables
 	$(MUNVIK) size --out build/views
 
 schematic: $(VIEWS) $(NETLIST)
+
+# Every bench at every condition on the schematic, with the offset on its
+# mismatch samples. It runs for a long time, so it is no part of all or test.
+characterise: tables schematic
+	$(MUNVIK) characterise
 
 layout: $(LAYOUT)
 

@@ -3,8 +3,8 @@
 * ==============================================================================
 * Both inputs sit at vin_cm and the feedback shift source between the output
 * and the inverting input holds the output at vout. The large step moves the
-* shift between shift_low and shift_high, so the output swings from 0.70 V to
-* 1.10 V with the inputs held.
+* shift between shift_low and shift_high in shift_edge, so the output swings
+* from 0.70 V to 1.10 V with the inputs held.
 
 .param vin_cm     = 0.42
 .param vshift     = 0.48
@@ -13,3 +13,4 @@
 .param shift_high = 0.68
 .param iref       = 10u
 .param cload      = 5p
+.param shift_edge = 1n

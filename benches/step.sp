@@ -16,8 +16,8 @@ CL      out 0 {cload}
 * shift stepped up at 1 ns and down at 51 ns
 * A half period of 50 ns measures settling up to 40 ns, because the band is
 * centred on the mean of its last 10 ns.
-Vshift  out inn pwl(0 {shift_low} 1n {shift_low} 2n {shift_high}
-+                   51n {shift_high} 52n {shift_low})
+Vshift  out inn pwl(0 {shift_low} 1n {shift_low} {1n + shift_edge} {shift_high}
++                   51n {shift_high} {51n + shift_edge} {shift_low})
 
 .control
 set num_threads=1

@@ -90,6 +90,7 @@ foreach concern {
     ngspice.tcl
     tables.tcl
     mismatch.tcl
+    noise.tcl
     lookup.tcl
     equations.tcl
     topologies.tcl
@@ -98,6 +99,7 @@ foreach concern {
     topologies/miller.tcl
     topologies/symmetrical.tcl
     size.tcl
+    characterise.tcl
     cells.tcl
     xschem.tcl
     layout/devices.tcl

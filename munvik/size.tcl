@@ -6,7 +6,6 @@ namespace eval ::munvik::size {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
     variable pi        [expr {acos(-1)}]
-    variable boltzmann 1.380649e-23
 
     # Default inputs, relative to the project's root
     variable limits_file  signoff/folded_cascode.limits.toml
@@ -18,13 +17,13 @@ namespace eval ::munvik::size {
     variable stretch {output_swing input_noise}
 
     # Bench levels, in the order of the levels file
-    variable level_names {vin_cm vshift vout shift_low shift_high iref cload}
+    variable level_names {vin_cm vshift vout shift_low shift_high iref cload shift_edge}
 
     # Keys of the targets file
     variable target_keys {
         design_corner design_vdd gbw_margin slew_margin supply_margin
         headroom_v fold_v mirror_vsd pair_vsd branch_ratios wiring_f
-        noise_gamma ratio_sigma rows roles
+        ratio_sigma rows roles
     }
     variable wiring_nodes {out fold gate}
     variable ratio_groups {bias tail sink}
@@ -222,7 +221,7 @@ proc ::munvik::size::load_levels {path} {
                        the input and shift levels give [format %.4g $wanted] V"
             }
         }
-        foreach name {iref cload vin_cm vshift} {
+        foreach name {iref cload vin_cm vshift shift_edge} {
             if {[set $name] <= 0} {
                 error "levels file $path: $name '[set $name]' is not positive"
             }
@@ -247,7 +246,7 @@ proc ::munvik::size::load_targets {path} {
     }
     ::munvik::tables::corner_parts [dict get $targets design_corner]
     foreach key {design_vdd gbw_margin slew_margin supply_margin headroom_v
-                 fold_v mirror_vsd pair_vsd noise_gamma} {
+                 fold_v mirror_vsd pair_vsd} {
         positive $path $key [dict get $targets $key]
     }
     if {![llength [dict get $targets branch_ratios]]} {
@@ -595,7 +594,6 @@ proc ::munvik::size::parallel {args} {
 
 proc ::munvik::size::figures {op sizing levels targets} {
     variable pi
-    variable boltzmann
     set devices [dict get $op devices]
     set nodes   [dict get $op nodes]
     set cload   [dict get $levels cload]
@@ -632,7 +630,8 @@ proc ::munvik::size::figures {op sizing levels targets} {
                                           - atan($gbw / (2 * $gate_hz)))}]
 
     # Slew of each edge
-    lassign [slew $op $sizing $levels [expr {$cload + $cout}] $gate_c] rise fall
+    lassign [slew $op $sizing $levels [expr {$cload + $cout}] $gate_c \
+                 [dict get $targets wiring_f fold]] rise fall
 
     # Input window and output swing, with 2/(gm/ID) as each device's
     # saturation voltage
@@ -645,14 +644,17 @@ proc ::munvik::size::figures {op sizing levels targets} {
     set swing   [expr {[dict get $nodes mirror_n] - [dict get $pcas_n vdsat]
                        - [dict get $nodes fold_n] - [dict get $ncas_n vdsat]}]
 
-    # Thermal noise of the pair, sinks and load mirror, both sides
-    lassign [::munvik::tables::corner_parts [dict get $op condition corner]] \
-        - temperature
-    set kelvin [expr {$temperature + 273.15}]
-    set noise [expr {sqrt(2 * 4 * $boltzmann * $kelvin
-                          * [dict get $targets noise_gamma]
-                          * ($gm1 + [dict get $sink_n gm] + [dict get $top_n gm])
-                          / ($gm1 * $gm1))}]
+    # Noise of the pair, sinks and load mirror, both sides, each group's gate
+    # noise from the noise table referred to the input by its gm over gm1
+    set power 0.0
+    foreach group [list $pair_n $sink_n $top_n] {
+        set gate [::munvik::noise::gate_noise [dict get $group model] \
+                      [dict get $group length] [dict get $op condition corner] \
+                      [dict get $group id_w] [dict get $group fingers]]
+        set referred [expr {[dict get $gate svg] * [dict get $group gm] / $gm1}]
+        set power [expr {$power + $referred * $referred}]
+    }
+    set noise [expr {sqrt(2 * $power)}]
 
     # Offset from the mismatch table
     set offset [offset_budget $op]
@@ -703,116 +705,343 @@ proc ::munvik::size::offset_budget {op} {
 # ------------------------------------------------------------------------------
 #  Slew
 # ------------------------------------------------------------------------------
-# The step moves the feedback shift by the step, so the pair sees the whole
-# step at first and steers along its own curve as the output follows. Each
-# side's cascode carries its sink's current less the pair's, and the load
-# mirror follows its gate node, which the diode-side cascode charges and
-# discharges. The output's largest slope on each edge is the slew rate.
+# The step is followed in time on the device tables: the shift moves over
+# its edge time, and the tail node, both folding nodes, the mirror's gate
+# node and two weakly held bias nodes are charged by the currents into them.
+# The bias nodes are followed because on the step bench they set the largest
+# slope: a folding node that swings up lifts the sinks' gate vbn through the
+# sinks' gate-drain capacitance, which raises both sinks' currents, and the
+# load cascodes' gate vcp follows the mirror's drain nodes, which pushes the
+# top devices into triode on the rising edge. The output's largest slope on
+# each edge is the slew rate.
 
-# Share of the tail current in pair_n against the pair's gate difference,
-# as {difference share} points rising in both. The points run out from an
-# even split and stop where one side's current falls below the bottom of
-# its table, which counts as fully steered.
-proc ::munvik::size::steering {op} {
-    set devices [dict get $op devices]
-    set corner  [dict get $op condition corner]
-    set tail    [dict get $devices tail current]
-    set points  {}
-    foreach direction {1 -1} {
-        for {set k 0} {$k < 50} {incr k} {
-            set share [expr {0.5 + $direction * $k / 100.0}]
-            if {[catch {
-                expr {[gate [dict get $devices pair_n] $corner [expr {$share * $tail}] \
-                           [dict get $devices pair_n vds] 0]
-                      - [gate [dict get $devices pair_p] $corner \
-                             [expr {(1 - $share) * $tail}] [dict get $devices pair_p vds] 0]}
-            } difference]} {
-                if {![string match "*below*at the bottom of the sweep*" $difference]} {
-                    error $difference
-                }
-                break
-            }
-            lappend points [list $difference $share]
-        }
+# Linear interpolation in values at even steps, {first step values}, held
+# at the end values beyond them. A curve {first step {} logs} holds the
+# logarithms of currents, which follow the gate exponentially in weak
+# inversion.
+proc ::munvik::size::sample {curve x} {
+    lassign $curve first step values logs
+    if {$logs ne ""} {
+        return [expr {exp([sample [list $first $step $logs] $x])}]
     }
-    lsort -real -index 0 -unique $points
+    set position [expr {($x - $first) / $step}]
+    if {$position <= 0} {
+        return [lindex $values 0]
+    }
+    set index [expr {int($position)}]
+    if {$index >= [llength $values] - 1} {
+        return [lindex $values end]
+    }
+    set low [lindex $values $index]
+    expr {$low + ([lindex $values $index+1] - $low) * ($position - $index)}
 }
 
-# Linear interpolation in a list of {x y} points rising in x, holding the
-# end values beyond them
-proc ::munvik::size::interpolate {points x} {
-    if {$x <= [lindex $points 0 0]} {
-        return [lindex $points 0 1]
+proc ::munvik::size::current_curve {first step currents} {
+    list $first $step {} [lmap value $currents {expr {log(max($value, 1e-18))}}]
+}
+
+# Curves of one device at levels of a second voltage, {levels curves}, read
+# at both voltages. Below the first level the current falls linearly to
+# zero, so a first level of VDS gives the triode region's lowest part.
+proc ::munvik::size::grid_sample {grid x y} {
+    lassign $grid levels curves
+    set first [lindex $levels 0]
+    if {$y < $first} {
+        return [expr {max($y, 0.0) / $first * [sample [lindex $curves 0] $x]}]
     }
-    if {$x >= [lindex $points end 0]} {
-        return [lindex $points end 1]
+    set index [lsearch -sorted -real -bisect $levels $y]
+    if {$index >= [llength $levels] - 1} {
+        return [sample [lindex $curves end] $x]
     }
-    set low 0
-    set high [expr {[llength $points] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $points $middle 0] <= $x} {
-            set low $middle
+    set low  [sample [lindex $curves $index] $x]
+    set high [sample [lindex $curves $index+1] $x]
+    expr {$low + ($high - $low) * ($y - [lindex $levels $index])
+          / ([lindex $levels $index+1] - [lindex $levels $index])}
+}
+
+# A device's current, gate capacitance and gate-drain capacitance over its
+# whole width, with the voltages held inside the tables' axes. Below the
+# lowest VDS of the tables the current falls linearly to zero.
+proc ::munvik::size::device_point {device corner vgs vds vsb} {
+    foreach axis {vgs vds vsb} {
+        set values [::munvik::tables::axis $axis]
+        set held($axis) [expr {min(max([set $axis], [lindex $values 0]),
+                                   [lindex $values end])}]
+    }
+    set row [::munvik::lookup::row [dict get $device model] [dict get $device length] \
+                 $corner $held(vgs) $held(vds) $held(vsb)]
+    set drawn [width $device]
+    set current [expr {[dict get $row id_w] * $drawn}]
+    if {$vds < $held(vds)} {
+        set current [expr {max($vds, 0.0) / $held(vds) * $current}]
+    }
+    list $current [expr {[dict get $row cgg_w] * $drawn}] \
+        [expr {[dict get $row cgd_w] * $drawn}]
+}
+
+# Current and gate capacitance against VGS from zero, at one VDS and VSB
+proc ::munvik::size::gate_sweep {device corner vds vsb} {
+    set currents {}
+    set gates {}
+    set top [lindex [::munvik::tables::axis vgs] end]
+    for {set k 0} {$k * 0.05 <= $top + 1e-9} {incr k} {
+        lassign [device_point $device $corner [expr {$k * 0.05}] $vds $vsb] current gate
+        lappend currents $current
+        lappend gates $gate
+    }
+    list [current_curve 0.0 0.05 $currents] [list 0.0 0.05 $gates]
+}
+
+# Current curves against VGS at levels of VDS or of VSB, the other voltage
+# held
+proc ::munvik::size::gate_grid {device corner axis levels other} {
+    set curves {}
+    foreach level $levels {
+        if {$axis eq "vds"} {
+            lappend curves [lindex [gate_sweep $device $corner $level $other] 0]
         } else {
-            set high $middle
+            lappend curves [lindex [gate_sweep $device $corner $other $level] 0]
         }
     }
-    lassign [lindex $points $low] x0 y0
-    lassign [lindex $points $high] x1 y1
-    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+    list $levels $curves
 }
 
-proc ::munvik::size::slew {op sizing levels cout cgate} {
-    variable slew_steps
+# Table curves of one condition
+proc ::munvik::size::slew_curves {op} {
     set devices [dict get $op devices]
     set nodes   [dict get $op nodes]
     set corner  [dict get $op condition corner]
     set vdd     [dict get $nodes vdd]
-    set step    [dict get $levels step]
-    set tail    [dict get $devices tail current]
-    set sink_p  [dict get $devices sink_p current]
-    set sink_n  [dict get $devices sink_n current]
-    set offset  [expr {[dict get $nodes inp] - [dict get $nodes inn]}]
-    set ratio   [expr {[dict get $devices top_n current] / [dict get $devices top_p current]}]
+    set curves  [dict create vdd $vdd]
 
-    # Top device current against its gate node
-    set top [dict get $devices top_p]
-    set mirror {}
-    for {set k 0} {$k <= 180} {incr k} {
-        set vsg [expr {$k * 0.01}]
-        if {$vsg > $vdd} {
+    # Pair and top devices by VSD, load cascode by VSB
+    set pair [dict get $devices pair_n]
+    set drops [lmap drop {0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4} {
+        if {$drop >= $vdd} continue
+        set drop
+    }]
+    dict set curves pair [gate_grid $pair $corner vds $drops 0]
+    dict set curves pair_cgg [lindex [gate_sweep $pair $corner [dict get $pair vds] 0] 1]
+    dict set curves top [gate_grid [dict get $devices top_p] $corner vds \
+                             {0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8} 0]
+    dict set curves pcas [gate_grid [dict get $devices pcas_p] $corner vsb \
+                              {0.0 0.2 0.4 0.6} [dict get $devices pcas_p vds]]
+
+    # Sink and cascode against the folding node. The diode-side cascode
+    # leaves saturation as the gate node falls onto the folding node, so its
+    # share of the saturated current is kept against its own VDS.
+    set sink    [dict get $devices sink_n]
+    set cascode [dict get $devices ncas_p]
+    set vcn     [dict get $nodes vcn]
+    set full [lindex [device_point $cascode $corner [dict get $cascode vgs] \
+                          [dict get $cascode vds] [dict get $cascode vsb]] 0]
+    foreach name {sink_current sink_cgd share} {
+        set $name {}
+    }
+    foreach side {p n} {
+        set cascode_current($side) {}
+        set cascode_cgs($side) {}
+    }
+    for {set k 0} {$k * 0.05 <= 1.8 + 1e-9} {incr k} {
+        set node [expr {$k * 0.05}]
+        lassign [device_point $sink $corner [dict get $sink vgs] $node 0] current - cgd
+        lappend sink_current $current
+        lappend sink_cgd $cgd
+        lappend share [expr {min(1.0, [lindex [device_point $cascode $corner \
+            [dict get $cascode vgs] $node [dict get $cascode vsb]] 0] / $full)}]
+        foreach side {p n} drain [list [dict get $nodes mirror_gate] [dict get $nodes out]] {
+            lassign [device_point [dict get $devices ncas_$side] $corner \
+                         [expr {$vcn - $node}] [expr {$drain - $node}] $node] current cgg cgd
+            lappend cascode_current($side) $current
+            lappend cascode_cgs($side) [expr {$cgg - $cgd}]
+        }
+    }
+    dict set curves sink_current [list 0.0 0.05 $sink_current]
+    dict set curves sink_cgd     [list 0.0 0.05 $sink_cgd]
+    dict set curves share        [list 0.0 0.05 $share]
+    foreach side {p n} {
+        dict set curves cascode_$side [current_curve 0.0 0.05 $cascode_current($side)]
+        dict set curves cascode_cgs_$side [list 0.0 0.05 $cascode_cgs($side)]
+    }
+    return $curves
+}
+
+# The diode-side top device's current less its cascode's at a trial drain
+# node, zero where the two carry one current
+proc ::munvik::size::mirror_gap {curves gate node vcp} {
+    set vdd [dict get $curves vdd]
+    expr {[grid_sample [dict get $curves top] [expr {$vdd - $gate}] [expr {$vdd - $node}]]
+          - [grid_sample [dict get $curves pcas] [expr {$node - $vcp}] [expr {$vdd - $node}]]}
+}
+
+# The mirror's drain node where the top device and its cascode carry one
+# current, the cascode's gate at base + follow * node. Secant steps from
+# the last node, bisection where they fail.
+proc ::munvik::size::mirror_node {curves gate base follow guess} {
+    set vdd [dict get $curves vdd]
+    set node [expr {min(max($guess, $gate), $vdd)}]
+    set gap [mirror_gap $curves $gate $node [expr {$base + $follow * $node}]]
+    set next [expr {$node + ($gap > 0 ? 2e-3 : -2e-3)}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set next [expr {min(max($next, $gate), $vdd)}]
+        set next_gap [mirror_gap $curves $gate $next [expr {$base + $follow * $next}]]
+        if {abs($next - $node) < 2e-5} {
+            return $next
+        }
+        if {$next_gap == $gap} {
             break
         }
-        lappend mirror [list [expr {$vdd - $vsg}] \
-                            [current $top $corner $vsg [dict get $top vds] 0]]
+        set step [expr {$next_gap * ($next - $node) / ($next_gap - $gap)}]
+        set node $next
+        set gap $next_gap
+        set next [expr {$next - $step}]
     }
-    set mirror [lreverse $mirror]
-    set steering [steering $op]
-    set biggest [expr {max($sink_p, $sink_n, $tail)}]
+    set low $gate
+    set high $vdd
+    for {set pass 0} {$pass < 24} {incr pass} {
+        set node [expr {($low + $high) / 2.0}]
+        if {[mirror_gap $curves $gate $node [expr {$base + $follow * $node}]] > 0} {
+            set low $node
+        } else {
+            set high $node
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# How the two bias nodes move. Charge put on the sinks' gate raises both
+# sinks' currents by sink_rise per coulomb, and the load cascodes' gate
+# follows the mirror's drain nodes by load_follow of their swing. Each
+# relaxes with its time constant through the diode that sets it: the sink
+# reference and the load cascodes' bias diode.
+proc ::munvik::size::bias_coupling {op} {
+    set devices [dict get $op devices]
+    set sink_gate [expr {[dict get $devices sink_p cgg] + [dict get $devices sink_n cgg]
+                         + [dict get $devices sink_ref cgg]}]
+    set load_gate [expr {[dict get $devices pcas_p cgg] + [dict get $devices pcas_n cgg]
+                         + [dict get $devices pcas_bias cgg]}]
+    set coupled   [expr {[dict get $devices pcas_p cgg] - [dict get $devices pcas_p cgd]
+                         + [dict get $devices pcas_n cgg] - [dict get $devices pcas_n cgd]}]
+    dict create \
+        sink_rise   [expr {[dict get $devices sink_n gm] / $sink_gate}] \
+        sink_time   [expr {$sink_gate / [dict get $devices sink_ref gm]}] \
+        load_follow [expr {$coupled / $load_gate}] \
+        load_time   [expr {$load_gate / [dict get $devices pcas_bias gm]}]
+}
+
+proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
+    variable slew_steps
+    set devices [dict get $op devices]
+    set nodes   [dict get $op nodes]
+    set vdd     [dict get $nodes vdd]
+    set step    [dict get $levels step]
+    set edge    [dict get $levels shift_edge]
+    set tail    [dict get $devices tail current]
+    set ratio   [expr {[dict get $devices top_n current] / [dict get $devices top_p current]}]
+    set curves  [slew_curves $op]
+
+    # Fixed capacitances
+    set pair      [dict get $devices pair_n]
+    set input     [dict get $pair cgg]
+    set tail_node [expr {[dict get $devices tail cdb] + [dict get $devices tail cgd]}]
+    set fold_node [expr {[dict get $pair cdb] + [dict get $pair cgd]
+                         + [dict get $devices sink_n cdb] + [dict get $devices ncas_n cdb]
+                         + $wiring}]
+
+    # Bias nodes
+    set coupling [bias_coupling $op]
+    dict with coupling {}
+    set vcp_rest [dict get $nodes vcp]
+
+    # The curves are read as differences from their quiescent values, so
+    # that every branch starts at the operating point's current
+    foreach side {p n} input_node {inp inn} {
+        set rest($side) [dict get $nodes fold_$side]
+        set sink_offset($side) [expr {[dict get $devices sink_$side current]
+            - [sample [dict get $curves sink_current] $rest($side)]}]
+        set cascode_offset($side) [expr {[dict get $devices ncas_$side current]
+            - [sample [dict get $curves cascode_$side] $rest($side)]}]
+        set pair_offset($side) [expr {[dict get $devices pair_$side current]
+            - [grid_sample [dict get $curves pair] \
+                   [expr {[dict get $nodes tail] - [dict get $nodes $input_node]}] \
+                   [expr {[dict get $nodes tail] - $rest($side)}]]}]
+    }
+    set inp     [dict get $nodes inp]
+    set biggest [expr {max([dict get $devices sink_p current], $tail)}]
 
     set result {}
     foreach sense {1 -1} {
-        set gate  [dict get $nodes mirror_gate]
-        set moved 0.0
-        set fastest 0.0
+        set gate   [dict get $nodes mirror_gate]
+        set mirror [dict get $nodes mirror_p]
+        set base   [expr {$vcp_rest - $load_follow * $mirror}]
+        set node_tail [dict get $nodes tail]
+        set fold(p) $rest(p)
+        set fold(n) $rest(n)
+        set lift      0.0
+        set moved     0.0
+        set time      0.0
+        set tail_rate 0.0
+        set fastest   0.0
         for {set k 0} {$k < $slew_steps && $moved < 0.99 * $step} {incr k} {
-            set difference [expr {$offset + $sense * ($step - $moved)}]
-            set share [interpolate $steering $difference]
-            set pair_n [expr {$share * $tail}]
-            set pair_p [expr {$tail - $pair_n}]
-            set cascode_p [expr {max(0.0, $sink_p - $pair_p)}]
-            set cascode_n [expr {max(0.0, $sink_n - $pair_n)}]
-            set load [interpolate $mirror $gate]
-            set into_gate [expr {$load - $cascode_p}]
-            set into_out  [expr {$ratio * $load - $cascode_n}]
-            set slope [expr {$into_out / $cout}]
+            set rate    [expr {$time < $edge ? $step / $edge : 0.0}]
+            set shifted [expr {min($step, $step * $time / $edge)}]
+            set inn [expr {[dict get $nodes inn] + $sense * ($moved - $shifted)}]
+            set out [expr {[dict get $nodes out] + $sense * ($moved - $step / 2.0)}]
+
+            # Branch currents
+            foreach side {p n} gate_node [list $inp $inn] drain [list $gate $out] {
+                set pair_current($side) [expr {$pair_offset($side)
+                    + [grid_sample [dict get $curves pair] [expr {$node_tail - $gate_node}] \
+                           [expr {$node_tail - $fold($side)}]]}]
+                set sink_current($side) [expr {$sink_offset($side) + $lift
+                    + [sample [dict get $curves sink_current] $fold($side)]}]
+                set cascode_current($side) [expr {max(0.0, $cascode_offset($side)
+                    + [sample [dict get $curves cascode_$side] $fold($side)])
+                    * [sample [dict get $curves share] [expr {$drain - $fold($side)}]]}]
+            }
+            set mirror [mirror_node $curves $gate $base $load_follow $mirror]
+            set vcp [expr {$base + $load_follow * $mirror}]
+            set load [grid_sample [dict get $curves top] [expr {$vdd - $gate}] \
+                          [expr {$vdd - $mirror}]]
+
+            # The inverting input's gate capacitance, charged from the output
+            # against the tail node as the shift moves
+            set input_n [sample [dict get $curves pair_cgg] [expr {$node_tail - $inn}]]
+            set input_p [sample [dict get $curves pair_cgg] [expr {$node_tail - $inp}]]
+            set into_gate [expr {$load - $cascode_current(p)}]
+            set into_out  [expr {$ratio * $load - $cascode_current(n)
+                                 + $input_n * ($sense * $rate + $tail_rate)}]
+            set slope [expr {$into_out / ($cout - $input + $input_n)}]
             set fastest [expr {max($fastest, $sense * $slope)}]
 
-            # Neither node moves more than 2 mV a step
-            set dt [expr {min(2e-3 * $cout / max(abs($into_out), 1e-3 * $biggest),
-                              2e-3 * $cgate / max(abs($into_gate), 1e-3 * $biggest))}]
+            # Neither the output nor the gate node moves more than 5 mV a step.
+            # Steps are held to 40 ps because the tail and folding nodes are
+            # stepped explicitly and settle in about 0.1 ns.
+            set dt [expr {min(5e-3 * $cout / max(abs($into_out), 1e-3 * $biggest),
+                              5e-3 * $cgate / max(abs($into_gate), 1e-3 * $biggest),
+                              40e-12)}]
+            if {$time < $edge} {
+                set dt [expr {min($dt, $edge / 50.0)}]
+            }
+            set tail_rate [expr {($tail - $pair_current(p) - $pair_current(n)
+                                  + $input_n * ($slope - $sense * $rate))
+                                 / ($tail_node + $input_n + $input_p)}]
+            set node_tail [expr {$node_tail + $dt * $tail_rate}]
             set gate  [expr {$gate + $dt * $into_gate / $cgate}]
             set moved [expr {$moved + $sense * $dt * $slope}]
+            set charge 0.0
+            foreach side {p n} {
+                set cgd [sample [dict get $curves sink_cgd] $fold($side)]
+                set change [expr {$dt * ($pair_current($side) + $cascode_current($side)
+                                         - $sink_current($side))
+                                  / ($fold_node + $cgd
+                                     + [sample [dict get $curves cascode_cgs_$side] $fold($side)])}]
+                set charge [expr {$charge + $cgd * $change}]
+                set fold($side) [expr {$fold($side) + $change}]
+            }
+            set lift [expr {$lift + $sink_rise * $charge - $lift * $dt / $sink_time}]
+            set base [expr {$base - $dt * ($vcp - $vcp_rest) / $load_time}]
+            set time [expr {$time + $dt}]
         }
         if {$moved < 0.99 * $step} {
             error "the slew model at [dict get $op condition name] moves the output\
@@ -1522,9 +1751,12 @@ proc ::munvik::size::report_text {design limits targets levels} {
         lappend lines "No row and no headroom check is predicted to miss."
     }
     lappend lines "" "## 9. Method" "" \
-        "Noise is the thermal noise of the pair, the sinks and the load mirror\
-         with a factor of [dict get $targets noise_gamma]. Flicker noise is not\
-         predicted. The phase margin counts the folding-node pole and the load\
+        "Noise at 1 MHz is the gate noise of the pair, the sinks and the load\
+         mirror's top devices from the noise table, thermal and flicker\
+         together, each group at its own length, density and fingers at the\
+         condition's corner and referred to the input by its gm over the\
+         pair's. The cascodes, the tail and the bias network are not counted.\
+         The phase margin counts the folding-node pole and the load\
          mirror's pole and zero. The offset is the random part alone, from the\
          mismatch table at tt and 27 C, and the systematic offset is not\
          included."

@@ -364,7 +364,23 @@ proc ::munvik::tables::build {} {
         error "[llength $failures] of [llength $all] table decks failed:\
                [join $failures {; }]"
     }
-    dict create tables [llength $runs] mismatch [llength $pairs]
+
+    # Noise decks, biased from the finished tables
+    ::munvik::lookup::forget
+    set noise [::munvik::noise::runs]
+    set fingers [dict get $noise runs]
+    puts "noise: [dict get $noise skipped] of [expr {[llength $fingers]\
+          + [dict get $noise skipped]}] decks complete, [llength $fingers] to run"
+    flush stdout
+    set finished 0
+    ::munvik::ngspice::run_pool $fingers \
+        [list ::munvik::tables::finished [llength $fingers]]
+    if {[llength $failures]} {
+        error "[llength $failures] of [llength $fingers] noise decks failed:\
+               [join $failures {; }]"
+    }
+    dict create tables [llength $runs] mismatch [llength $pairs] \
+        noise [llength $fingers]
 }
 
 # Writes the tables of each deck as it ends and prints its progress.
@@ -373,9 +389,9 @@ proc ::munvik::tables::finished {count name result} {
     variable failures
     incr finished
     set label [join $name]
-    if {[lindex $name 0] eq "mismatch"} {
-        set finish [list ::munvik::mismatch::finish {*}[lrange $name 1 end] \
-                        [dict get $result folder]]
+    if {[lindex $name 0] in {mismatch noise}} {
+        set finish [list ::munvik::[lindex $name 0]::finish \
+                        {*}[lrange $name 1 end] [dict get $result folder]]
     } else {
         set finish [list ::munvik::tables::finish {*}$name]
     }
@@ -470,9 +486,10 @@ proc ::munvik::tables::command {arguments} {
         set points [expr {[dict get $ran tables] * [llength $lengths]
                           * [llength [axis vgs]] * [llength [axis vds]]
                           * [llength [axis vsb]]}]
-        puts [format "bench: %d table and %d mismatch decks on %d workers,\
-                      wall %.1f s, CPU %.1f s" [dict get $ran tables] \
-                  [dict get $ran mismatch] [::munvik::ngspice::jobs] $wall $cpu]
+        puts [format "bench: %d table, %d mismatch and %d noise decks on %d\
+                      workers, wall %.1f s, CPU %.1f s" [dict get $ran tables] \
+                  [dict get $ran mismatch] [dict get $ran noise] \
+                  [::munvik::ngspice::jobs] $wall $cpu]
         puts [format "bench: %d table points, %.0f points per CPU second,\
                       %.1f MB on disk" $points [expr {$points / max($cpu, 0.01)}] \
                   [expr {[disk_bytes $folder] / 1e6}]]

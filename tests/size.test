@@ -79,6 +79,7 @@ proc within {name value expected tolerance} {
 proc use {folder} {
     set ::munvik::tables::folder $folder
     ::munvik::mismatch::forget
+    ::munvik::noise::forget
 }
 
 # Swaps a proc of the sizing for a stand-in until restored
@@ -378,6 +379,24 @@ test size-levels-shift-high {a high shift end not 0.2 V over the shift fails} -b
     failure_of {::munvik::size::load_levels $path}
 } -result "levels file [file join $work cases shift_high.inc]: shift_high is\
     0.66 V where the input and shift levels give 0.68 V"
+
+test size-levels-edge-missing {a levels file without the shift's edge time\
+        fails} -body {
+    set path [variant levels.inc no_edge {".param shift_edge = 1n" ""}]
+    failure_of {::munvik::size::load_levels $path}
+} -result "levels file [file join $work cases no_edge.inc] sets no shift_edge"
+
+test size-levels-edge-garbled {an edge time that is not a number fails} -body {
+    set path [variant levels.inc edge_garbled {"= 1n" "= 1ns"}]
+    failure_of {::munvik::size::load_levels $path}
+} -result "levels file [file join $work cases edge_garbled.inc] line 12:\
+    shift_edge '1ns' is not a number"
+
+test size-levels-edge-zero {an edge time of zero fails} -body {
+    set path [variant levels.inc edge_zero {"= 1n" "= 0"}]
+    failure_of {::munvik::size::load_levels $path}
+} -result "levels file [file join $work cases edge_zero.inc]: shift_edge '0' is\
+    not positive"
 
 # ------------------------------------------------------------------------------
 #  Targets file
@@ -696,7 +715,7 @@ test size-reference-limit {a reference past the finger limit fails}\
 #  Figures by hand
 # ------------------------------------------------------------------------------
 # A written operating point at tt, 27 C and 1.8 V, into 5 pF, with 50 fF of
-# wiring at each node and a noise factor of 0.75:
+# wiring at each node and the gate noise of the case tables in noise/:
 #   share k   (1.0 + 0.19 + 0.01) mS / (1.2 + 0.28 + 0.02) mS = 0.8
 #   Cout      100 + 50 + 100 + 50 + 150 + 50 fF = 500 fF
 #   GBW       0.8 x 2 mS / (2 pi x 5.5 pF) = 46.2996 MHz
@@ -707,8 +726,9 @@ test size-reference-limit {a reference past the finger limit fails}\
 #   gate      1 mS / (2 pi x (100 + 100 + 100 + 25 + 100 + 25 + 50) fF) = 318.310 MHz
 #   PM        90 - atan(GBW/fold) - atan(GBW/gate) + atan(GBW/(2 gate))
 #             = 90 - 5.5846 - 8.2761 + 4.1596 = 80.2989 deg
-#   noise     sqrt(2 x 4 k 300.15 K x 0.75 x (2 + 3 + 1) mS / (2 mS)^2)
-#             = 6.10706 nV/rtHz
+#   noise     pair 40 nV / sqrt(4) = 20 nV, sinks 30 nV / sqrt(9) x 3/2 = 15 nV,
+#             top 32 nV / sqrt(4) x 1/2 = 8 nV,
+#             sqrt(2 x (20^2 + 15^2 + 8^2)) = sqrt(1378) = 37.1214 nV/rtHz
 #   window    high 1.8 - 0.2 - 0.7 = 0.9 V, low 0.3 + 0.15 - 0.7 = -0.25 V,
 #             min(0.42 + 0.25, 0.9 - 0.42) = 0.48 V
 #   diode     0.55 - 0.1 = 0.45 V
@@ -717,15 +737,18 @@ test size-reference-limit {a reference past the finger limit fails}\
 
 proc hand_op {{fold_p 0.3}} {
     set devices [dict create \
-        pair_n {gm 2e-3 gds 20e-6 cgg 150e-15 cdb 60e-15 cgd 20e-15} \
+        pair_n {gm 2e-3 gds 20e-6 cgg 150e-15 cdb 60e-15 cgd 20e-15
+                model pfet_01v8 length 0.15 id_w 1e-7 fingers 4} \
         pair_p {vgs 0.7 vdsat 0.15} \
         tail   {vdsat 0.2} \
-        sink_n {gm 3e-3 gds 280e-6 cdb 100e-15 cgd 30e-15} \
+        sink_n {gm 3e-3 gds 280e-6 cdb 100e-15 cgd 30e-15
+                model nfet_01v8 length 1 id_w 1e-6 fingers 9} \
         ncas_n {gm 1e-3 gmb 0.19e-3 gds 10e-6 cdb 100e-15 cgd 50e-15
                 cgg 140e-15 vdsat 0.1} \
         pcas_n {gm 0.9e-3 gmb 0.09e-3 gds 10e-6 cdb 100e-15 cgd 50e-15
                 vdsat 0.15} \
-        top_n  {gm 1e-3 gds 250e-6 cgg 100e-15} \
+        top_n  {gm 1e-3 gds 250e-6 cgg 100e-15
+                model pfet_01v8 length 0.25 id_w 3e-7 fingers 4} \
         top_p  {gm 1e-3 cgg 100e-15} \
         ncas_p {cdb 100e-15 cgd 25e-15 vds 0.55 vdsat 0.1} \
         pcas_p {cdb 100e-15 cgd 25e-15}]
@@ -735,21 +758,23 @@ proc hand_op {{fold_p 0.3}} {
 }
 
 set hand_levels  {cload 5e-12 vin_cm 0.42 step 0.4}
-set hand_targets {wiring_f {out 50e-15 fold 50e-15 gate 50e-15} noise_gamma 0.75}
+set hand_targets {wiring_f {out 50e-15 fold 50e-15 gate 50e-15}}
 
 proc hand_figures {op} {
     global slew_arguments
-    stand_in slew {op sizing levels cout cgate} {
-        set ::slew_arguments [list $cout $cgate]
+    stand_in slew {op sizing levels cout cgate wiring} {
+        set ::slew_arguments [list $cout $cgate $wiring]
         return {41 37}
     }
     stand_in offset_budget {op} {
         return {total 1.7e-3}
     }
+    use [file join $::cases noise]
     try {
         ::munvik::size::figures $op {} $::hand_levels $::hand_targets
     } finally {
         restore slew offset_budget
+        use $::built
     }
 }
 
@@ -765,7 +790,7 @@ test size-figures-hand {gain, GBW, phase margin, noise and headroom as worked\
         fold_hz        473.486e6  1e-5
         gate_hz        318.310e6  1e-5
         phase_margin   80.2989    1e-5
-        input_noise    6.10706    1e-5
+        input_noise    37.1214    1e-5
         window         0.48       1e-9
         window_low     -0.25      1e-9
         window_high    0.9        1e-9
@@ -791,26 +816,30 @@ test size-figures-window-low {the input window takes the pair's side when it is\
 } -result {ok ok}
 
 test size-figures-slew-edges {the slew model gets the output and gate loads and\
-        its edges keep their names} -body {
-    # output 5 pF + 500 fF, gate 500 fF
+        the folding node's wiring, and its edges keep their names} -body {
+    # output 5 pF + 500 fF, gate 500 fF, folding-node wiring 50 fF
     set figures [hand_figures [hand_op]]
     list [within cout [lindex $slew_arguments 0] 5.5e-12 1e-9] \
         [within cgate [lindex $slew_arguments 1] 500e-15 1e-9] \
+        [within wiring [lindex $slew_arguments 2] 50e-15 1e-9] \
         [dict get $figures slew_rise] [dict get $figures slew_fall] \
         [dict get $figures slew] [within offset [dict get $figures offset_sigma] 1.7 1e-9]
 } -cleanup {
     restore slew offset_budget
-} -result {ok ok 41 37 37 ok}
+} -result {ok ok ok 41 37 37 ok}
 
 # ------------------------------------------------------------------------------
 #  Slew model
 # ------------------------------------------------------------------------------
-# At the design point the 0.4 V step steers the whole tail into one side, and
-# the tail (415 uA) is larger than a sink (297 uA), so each edge runs at the
-# sink current into the output load.
+# At the design point the 0.4 V step steers the tail into one side, and the
+# tail (453 uA) is larger than a sink (299 uA), so each edge runs at about
+# the sink current into the output load (5.374 pF), 55.6 V/us. The lift of
+# the sinks' gate and the inverting input's displacement current make both
+# edges faster, by no more than 15 %:
+#   55.6 <= rise, fall <= 64.0 V/us
 
-test size-slew-design {both edges lie within 10 % of min(Isink, Itail) over\
-        the output load} -body {
+test size-slew-design {both edges run at least at min(Isink, Itail) over the\
+        output load and within 15 % of it} -body {
     set inputs  [design_inputs]
     set op      [dict get $inputs op]
     set levels  [dict get $inputs levels]
@@ -818,30 +847,48 @@ test size-slew-design {both edges lie within 10 % of min(Isink, Itail) over\
     set devices [dict get $op devices]
     set figures [::munvik::size::figures $op [dict get $inputs sizing] $levels $targets]
     set current [expr {min([dict get $devices sink_n current], [dict get $devices tail current])}]
-    set expected [expr {$current / [output_load $op $targets $levels] / 1e6}]
-    list [within rise [dict get $figures slew_rise] $expected 0.1] \
-        [within fall [dict get $figures slew_fall] $expected 0.1]
+    set lowest  [expr {$current / [output_load $op $targets $levels] / 1e6}]
+    lmap edge {slew_rise slew_fall} {
+        set value [dict get $figures $edge]
+        expr {$value >= $lowest && $value <= 1.15 * $lowest
+              ? "ok" : [format "%s %.2f against %.2f" $edge $value $lowest]}
+    }
 } -result {ok ok}
 
 # With the mirror's gate held by 10 nF the load stays at its quiescent
-# current. The rising edge then gets only that current, the falling edge the
-# sink's less it:
-#   rise  Itop / (CL + Cout)
-#   fall  (Isink - Itop) / (CL + Cout)
+# current. The rising edge then gets only that current, the falling edge
+# the sink's less it, each with at most the displacement current that the
+# shift's edge drives through the inverting input's gate (230 fF at
+# 0.4 V/ns, 92.1 uA) added:
+#   rise  Itop / (CL + Cout)             = 72.6 uA / 5.374 pF  = 13.5 V/us
+#         (Itop + 92.1 uA) / (CL + Cout)                       = 30.6 V/us
+#   fall  (Isink - Itop) / (CL + Cout)  = 226.4 uA / 5.374 pF = 42.1 V/us
+#         (Isink - Itop + 92.1 uA) / (CL + Cout)               = 59.3 V/us
 test size-slew-order {a held mirror gives each edge its own current in order}\
         -body {
     set inputs  [design_inputs]
     set op      [dict get $inputs op]
     set levels  [dict get $inputs levels]
     set devices [dict get $op devices]
-    set load    [output_load $op [dict get $inputs targets] $levels]
-    lassign [::munvik::size::slew $op [dict get $inputs sizing] $levels $load 10e-9] \
-        rise fall
+    set targets [dict get $inputs targets]
+    set load    [output_load $op $targets $levels]
+    lassign [::munvik::size::slew $op [dict get $inputs sizing] $levels $load 10e-9 \
+                 [dict get $targets wiring_f fold]] rise fall
     set top  [dict get $devices top_n current]
     set sink [dict get $devices sink_n current]
-    list [within rise $rise [expr {$top / $load / 1e6}] 0.05] \
-        [within fall $fall [expr {($sink - $top) / $load / 1e6}] 0.05]
-} -result {ok ok}
+    set displacement [expr {[dict get $devices pair_n cgg] * [dict get $levels step]
+                            / [dict get $levels shift_edge]}]
+    set checks {}
+    foreach {name value low high} [list \
+        rise $rise $top [expr {$top + $displacement}] \
+        fall $fall [expr {$sink - $top}] [expr {$sink - $top + $displacement}]] {
+        set low  [expr {$low / $load / 1e6}]
+        set high [expr {$high / $load / 1e6}]
+        lappend checks [expr {$value >= $low && $value <= $high
+            ? "ok" : [format "%s %.2f outside %.2f to %.2f" $name $value $low $high]}]
+    }
+    lappend checks [expr {$rise < $fall}]
+} -result {ok ok 1}
 
 # ------------------------------------------------------------------------------
 #  Committed sizing
@@ -920,5 +967,82 @@ test size-command-report {the rebuilt report has its numbered sections and a\
         [expr {[lmap row [table_rows [section $text 4]] {lindex $row 0}] eq $names}] \
         [expr {[lmap row [table_rows [section $text 5]] {lindex $row 0}] eq $names}]
 } -result {0 {1 2 3 4 5 6 7 8 9} 1 1}
+
+# ------------------------------------------------------------------------------
+#  Slew against the step bench
+# ------------------------------------------------------------------------------
+# A written operating point of the two bias nodes that the slew model
+# follows:
+#   sinks' gate          1400 + 1400 + 200 fF = 3 pF
+#   sink_rise            4 mS / 3 pF = 1.333e9 /s, so 40 fC on the gate, a
+#                        folding node's 0.5 V through 80 fF of gate-drain
+#                        capacitance, lifts each sink by 53.33 uA
+#   sink_time            3 pF / 0.4 mS = 7.5 ns
+#   load cascodes' gate  150 + 150 + 100 fF = 400 fF
+#   load_follow          (140 + 140) fF / 400 fF = 0.7
+#   load_time            400 fF / 50 uS = 8 ns
+
+test size-slew-bias-coupling {the bias nodes move by their gate charge as\
+        worked out} -body {
+    set op {devices {
+        sink_p    {cgg 1400e-15 cgd 80e-15 gm 4e-3}
+        sink_n    {cgg 1400e-15 cgd 80e-15 gm 4e-3}
+        sink_ref  {cgg 200e-15  cgd 10e-15 gm 0.4e-3}
+        pcas_p    {cgg 150e-15  cgd 10e-15 gm 1e-3}
+        pcas_n    {cgg 150e-15  cgd 10e-15 gm 1e-3}
+        pcas_bias {cgg 100e-15  cgd 5e-15  gm 50e-6}
+    }}
+    set coupling [::munvik::size::bias_coupling $op]
+    list [within lift [expr {[dict get $coupling sink_rise] * 40e-15}] 53.3333e-6 1e-5] \
+        [within sink_time [dict get $coupling sink_time] 7.5e-9 1e-9] \
+        [within load_follow [dict get $coupling load_follow] 0.7 1e-9] \
+        [within load_time [dict get $coupling load_time] 8e-9 1e-9]
+} -result {ok ok ok ok}
+
+# The step bench as sign-off runs it: the kit's models at the condition,
+# the OTA's schematic netlist after the title line, and relative includes
+# taken from the checkout
+proc step_bench_deck {process temperature vdd} {
+    set netlist [file join $::root build netlist folded_cascode.spice]
+    if {![file isfile $netlist]} {
+        error "the OTA's netlist $netlist is missing"
+    }
+    set lines {}
+    foreach line [split [read_text [file join $::root benches step.sp]] \n] {
+        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line -> head path]
+            && [file pathtype $path] eq "relative"} {
+            set line "$head\"[file join $::root $path]\""
+        }
+        lappend lines $line
+    }
+    join [concat [list [lindex $lines 0] \
+        ".lib \"[::munvik::tables::library]\" $process" \
+        ".temp $temperature" \
+        ".param vdd=$vdd" \
+        ".include \"$netlist\""] [lrange $lines 1 end]] \n
+}
+
+# At sf, -40 C and 1.62 V the bench gives about 50 V/us on the rising edge
+# and 59 V/us on the falling edge.
+test size-slew-bench {each predicted edge lies within 10 % of its own on the\
+        step bench on the schematic at sf, -40 C and 1.62 V} -body {
+    set figures [predicted [dict get [design_inputs] sizing] sf_m40_1v62]
+    set run [dict create name step_sf_m40_1v62 \
+        folder [file join $work step_sf_m40_1v62] \
+        text [step_bench_deck sf -40 1.62] init kit]
+    ::munvik::ngspice::run $run
+    set log [read_text [file join [dict get $run folder] $::munvik::ngspice::log]]
+    set simulated [::munvik::ngspice::printed $log slew_vus]
+    if {[llength $simulated] != 2} {
+        error "the step bench prints slew_vus [llength $simulated] times, not\
+               once for each edge"
+    }
+    lmap edge {slew_rise slew_fall} value $simulated {
+        if {![regexp $::munvik::ngspice::number $value]} {
+            error "the step bench prints slew_vus = $value"
+        }
+        within $edge [dict get $figures $edge] $value 0.1
+    }
+} -result {ok ok}
 
 cleanupTests

@@ -235,10 +235,12 @@ test tables-changed-deck {a deck that differs from its stamp is not complete} -b
         [::munvik::tables::complete nfet_01v8 tt_27 "$text* changed\n"]
 } -result {1 0}
 
-test tables-second-build {a second build runs no deck, tables nor mismatch} -body {
+test tables-second-build {a second build runs no deck, tables, mismatch nor\
+        noise} -body {
     exec [info nameofexecutable] [file join $root bin munvik] tables
 } -match glob -result {tables: 30 of 30 decks complete, 0 to run on * workers
-mismatch: 18 of 18 decks complete, 0 to run}
+mismatch: 18 of 18 decks complete, 0 to run
+noise: 30 of 30 decks complete, 0 to run}
 
 foreach device $::munvik::tables::devices {
     test tables-$device-op "$device table row agrees with a separate .op" -body {

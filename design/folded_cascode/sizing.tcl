@@ -3,7 +3,7 @@
 # ==============================================================================
 # Do not edit. Rebuild it with make design.
 # Inputs: signoff/folded_cascode.limits.toml, design/folded_cascode/targets.tcl, benches/levels.inc,
-# digest e61f1fec8abc, tables of ngspice-45.
+# digest b9fbb453cd51, tables of ngspice-45.
 
 set sizing {
     input_pair {

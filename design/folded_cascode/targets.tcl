@@ -16,6 +16,9 @@ dict set targets gbw_margin      1.10
 dict set targets slew_margin     1.10
 dict set targets supply_margin   0.90
 
+# Design goal on every binding row, as a share of its limit
+dict set targets goal_margin     0.10
+
 # Headroom in V
 dict set targets headroom_v      0.05
 dict set targets fold_v          0.27
@@ -31,9 +34,6 @@ dict set targets wiring_f {
     fold  53e-15
     gate  30e-15
 }
-
-# Thermal noise factor
-dict set targets noise_gamma     1.0
 
 # Ratio-error sigma of each mirror
 dict set targets ratio_sigma {

@@ -9,3 +9,4 @@
 .param shift_high = 0.68
 .param iref       = 10u
 .param cload      = 5p
+.param shift_edge = 1n

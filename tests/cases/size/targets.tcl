@@ -32,9 +32,6 @@ dict set targets wiring_f {
     gate  30e-15
 }
 
-# Thermal noise factor
-dict set targets noise_gamma     1.0
-
 # Ratio-error sigma of each mirror
 dict set targets ratio_sigma {
     bias  0.03

@@ -1,0 +1,5 @@
+* ==============================================================================
+*  beside.inc   Include found beside its bench
+* ==============================================================================
+
+.param beside_level = 1

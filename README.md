@@ -45,6 +45,7 @@ The command line behind the Makefile is `bin/munvik`.
 | `munvik predict TOPOLOGY ?--target FILE?` | predicted against simulated operating point of every device |
 | `munvik size --out DIR ?--limits F? ?--targets F? ?--levels F?` | `sizing.tcl` and `sizing.md` of the folded cascode |
 | `munvik check block --sizing FILE ?--levels F? ?--folder DIR?` | the sized block's operating point against the sizing's at three conditions |
+| `munvik characterise ?--netlist F? ?--out F? ?--samples N?` | `characterisation.md`, every bench at the 30 conditions |
 
 ## 2. Tools
 
@@ -255,6 +256,15 @@ difference at equal current. ngspice 45 takes the seed of a netlist's random
 draws from `.option seed` in the deck, not from `set rndseed` in its init
 file, so a seeded run gets both.
 
+`make tables` also writes `build/tables/DEVICE/noise.tsv`: at each of the 15
+table corners, every length and the same five densities, the gate-referred
+noise density at 1 MHz of one finger at |VDS| = 0.9 V, thermal and flicker
+together, from a `.noise` run of each finger at the gate voltage that the
+tables give for its density. The sizing's input noise sums the pair's, the
+sinks' and the load mirror's gate noise from it, referred to the input by
+each group's gm over the pair's. In these models flicker noise is still 50 to
+90% of an nfet_01v8 finger's noise power at 1 MHz, even in strong inversion.
+
 ## 7. Benches
 
 Every bench is a plain ngspice deck under `benches/` that includes
@@ -286,6 +296,18 @@ Sign-off runs every bench at the five process corners, at -40, 27 and 125 C
 and at 1.62 and 1.98 V, and the offset bench with 30 mismatch samples. Until
 the whole OTA is laid out, it holds each row on the schematic netlist
 `build/netlist/folded_cascode.spice`.
+
+`make characterise` runs the same benches outside CI with Munvik's own
+ngspice runner, every bench at the 30 conditions and the offset bench with 30
+mismatch samples at each of them, all five process corners included, on as
+many workers as there are cores. It writes
+`design/folded_cascode/characterisation.md`, which gives every figure at every
+condition, each binding row's worst condition with its margin on the limit and
+on the design goal (10% inside the limit), the stretch rows as measured, the
+sizing's predicted figure beside the simulated one with the worst ratio of
+each row, and the loop bench at the crossings of slow and cold and of fast and
+hot at low supply. The report names the command, the commit and the digest of
+the netlist that made it, and it is committed while its runs are not.
 
 ## 8. Layout
 
