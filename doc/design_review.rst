@@ -23,7 +23,7 @@ Only part of the flow exists in this change. The parts in the table below are
 built now, and every other test named in this document is not built yet. A test
 that is not built yet is held by a row of the pending list, and that row is
 named beside it where one exists. The only figures from a run are those of
-sections 4 to 9, and each names its run.
+sections 4 to 11, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,9 @@ sections 4 to 9, and each names its run.
        seven benches, every row measured by sign-off on the schematic at the
        30 conditions and the offset row with 30 samples, and the faults
        ``gbw_two_pi`` and ``tail_width``
+   * - Characterisation
+     - ``make characterise`` outside CI, the noise table, and the sizer's
+       figures held within 10% of the benches
    * - CI
      - The CI set-up, whose time on two cores is recorded once the benches run
        on an extracted layout
@@ -762,10 +765,8 @@ built yet.
        mirror's gate node through that step.
      - ``size-slew-design``, ``size-slew-order``, the slew row at 30
        conditions and the comparison of predicted and simulated slew
-     - Levels, slew model and step bench built in this change. The slow edge
-       of the schematic is 48.3 V/us at ff, 125 C and 1.62 V. The comparison
-       at every condition waits (``munvik:characterisation:*``), and section 9
-       gives it at three
+     - Built. The slow edge of the schematic is 48.3 V/us at ff, 125 C and
+       1.62 V, and section 11 gives the comparison at every condition
    * - 27
      - GBW and gain sized at the wrong corner
      - The pair's gm/gds at L = 0.15 um is 5.7 at ff and 125 C against 11.5
@@ -800,8 +801,8 @@ built yet.
        voltage at every condition, printing a miss where it is not.
      - ``size-misses-diode``, ``size-finding-29-diode-node``, and the offset
        bench at the corners of the characterisation
-     - Check built in this change, with 0.146 V predicted at sf, -40 C and
-       1.62 V. The offset bench waits (``munvik:characterisation:*``)
+     - Built, with 0.146 V predicted at sf, -40 C and 1.62 V. The
+       characterisation's offset at every corner is at most 1.800 mV
 
 The bias network is drawn within "Munvik architecture", section 6.4. The NMOS
 cascode's gate is set by a diode stacked on a foot device that shares its gate
@@ -900,8 +901,8 @@ The tests killed 18. The survivors and their cover are listed below.
 
 The sizing's figures were compared with the benches on the schematic of the
 whole OTA. The simulated figures below come from the run ``signoff run
-signoff/folded_cascode.toml`` of this change (its ``spec/values.csv``), the
-predicted ones from ``design/folded_cascode/sizing.md``. The three conditions
+signoff/folded_cascode.toml`` of commit 2b7c8a3 (its ``spec/values.csv``), the
+predicted ones from that commit's ``design/folded_cascode/sizing.md``. The three conditions
 are the worst GBW condition and two others.
 
 .. list-table::
@@ -936,8 +937,8 @@ the output swing and 0.524 for the input noise at 1 MHz. The noise
 prediction counts thermal noise alone, and the simulated figure holds the
 flicker noise that the tables do not describe. The slew model leaves out the
 tail node and the folding nodes, and its fastest edge lies 8 to 13% under the
-bench's. Both are taken up with the sizer's accuracy in the characterisation
-(``munvik:characterisation:*``).
+bench's. The predicted figures of this section are those of the sizing of
+commit 2b7c8a3. Both models were corrected afterwards, as section 11 gives.
 
 The offset budget of ``sizing.md`` at tt, 27 C and 1.8 V is 1.599 mV (the pair
 1.367 mV, the sinks 0.508 mV and the load mirror 0.656 mV). The run
@@ -975,3 +976,77 @@ cover are listed below.
    * - Half the groups of the pair's rows
      - The pair drawn with half its fingers
      - ``layout-pair-*`` of ``tests/layout.test``, as above
+
+11. Characterisation and the sizer's accuracy
+=============================================
+
+``make characterise`` ran every bench at the 30 conditions on the schematic
+and the offset bench with 30 samples at each of them. Its report,
+``design/folded_cascode/characterisation.md``, names the commit and the
+netlist that it ran. Every binding row meets the design goal of 10% inside
+its limit at every condition, with the least room on GBW (55.68 MHz against
+the goal of 55 MHz at ff, 125 C and 1.62 V) and on the phase margin
+(67.20 deg against 66 deg at ss, -40 C and 1.98 V). No sizing target was
+changed to reach them.
+
+The sizer's figures were held against the benches at every condition. Two of
+them lay more than 10% away and were corrected, and a third lay there only
+through the sampling of its Monte Carlo. The table below gives the worst
+ratio of predicted to simulated figure before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Figure
+     - Worst ratio before
+     - Worst ratio now
+     - Correction and cover
+   * - Input noise at 1 MHz
+     - 0.519 (ff, -40 C, 1.98 V)
+     - 1.031 (ss, -40 C, 1.98 V)
+     - The thermal-only formula missed the flicker noise, which in these
+       models is 50 to 90% of an nfet_01v8 finger's noise power at 1 MHz
+       even in strong inversion. ``make tables`` now writes a noise table of
+       each device's gate noise at 1 MHz, and the sizing sums the pair's, the
+       sinks' and the load mirror's from it. ``noise-bench-tt`` holds the
+       prediction at tt, 27 C and 1.8 V against the noise bench (9.349
+       against 9.218 nV/rtHz).
+   * - Slew rate
+     - 0.866 (sf, -40 C, 1.98 V)
+     - 1.085 (rising edge at ss, 27 C, 1.62 V)
+     - Probes of the step bench found three effects that the model left
+       out. A folding node swinging up lifts the sinks' gate through their
+       gate-drain capacitance, the load cascodes' gate follows the mirror's
+       drain nodes and leaves the top devices in triode on the rising edge,
+       and the rising folding node reaches the tail, so that pair device
+       hands the rest of the tail to the other side. The model now follows
+       the tail, both folding nodes, the mirror's gate and the two bias nodes
+       in time over the shift's 1 ns edge (``shift_edge`` of the levels file),
+       with each bias node relaxing through the diode that sets it.
+       ``size-slew-bench`` holds both edges at sf, -40 C and 1.62 V against
+       the step bench, and ``size-slew-bias-coupling`` holds the new terms
+       against a hand calculation.
+   * - Offset sigma
+     - 0.883 (sf, -40 C, 1.98 V)
+     - 0.883 at 30 samples, 0.97 at 200
+     - A sigma of 30 samples carries about 13% of sampling error, and every
+       condition draws the same 30 seeds. At sf, -40 C and 1.98 V the run
+       ``signoff sim signoff/folded_cascode.toml offset --corner sf
+       --schematic --samples 200 --at vdd=1.98`` gave 1.643 mV against the
+       budget's 1.59 mV, so the budget was kept. ``characterise-offset-budget``
+       holds it at tt, 27 C and 1.8 V against 100 samples (1.60 mV against
+       1.599 mV).
+
+The other figures lay within 10% before and were left alone: gain 0.999,
+GBW 0.990, phase margin 0.975, supply current 1.000 and output swing 1.073.
+The remaining limits of the slew model are that the tables hold only the
+total gate and gate-drain capacitances, so the sinks' gate lift comes out
+smaller than on the bench, and the NMOS cascodes' gate, which the bench also
+lifts, is not followed. Every rising edge is predicted 2 to 9% high.
+
+The crossings of slow and cold and of fast and hot at low supply lie on the
+grid of the 30 conditions, and section 6 of the characterisation gives the
+loop bench there. The crossing of passives against transistors waits for the
+extracted wiring of the whole OTA, because the block holds no kit passive
+(``munvik:crossings:passives``).

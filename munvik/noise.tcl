@@ -335,44 +335,7 @@ proc ::munvik::noise::runs {} {
 
 proc ::munvik::noise::read_table {path device} {
     variable columns
-    if {![file exists $path]} {
-        error "no noise table $path; build it with make tables"
-    }
-    if {[catch {open $path r} channel]} {
-        error "noise table $path cannot be read"
-    }
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-    set lines [split [string trimright $text \n] \n]
-
-    # Column names
-    set header [split [lindex $lines 0] \t]
-    foreach column $columns {
-        if {$column ni $header} {
-            error "$path line 1 lacks the column $column"
-        }
-    }
-    foreach column $header {
-        if {$column ni $columns} {
-            error "$path line 1 holds the extra column '$column'"
-        }
-    }
-    if {$header ne $columns} {
-        error "$path line 1 reads '[join $header { }]' where\
-               '[join $columns { }]' is expected"
-    }
-
-    # Description
-    if {![regexp {^#\s*(.*)$} [lindex $lines 1] -> pairs]
-        || ![string is list $pairs] || [llength $pairs] % 2} {
-        error "$path line 2 is not a '#' line of keys and values"
-    }
-    if {![dict exists $pairs device] || [dict get $pairs device] ne $device} {
-        error "$path line 2 does not give the device $device"
-    }
+    set lines [::munvik::tables::small_table $path "noise table" $columns $device]
 
     # Rows, by corner and grid length
     set grid [dict create]

@@ -291,6 +291,55 @@ proc ::munvik::tables::write_run {device corner folder} {
 }
 
 # ------------------------------------------------------------------------------
+#  Small tables
+# ------------------------------------------------------------------------------
+# The mismatch and noise tables share their form: a line of column names, a
+# '#' line of keys and values that names the device, then rows. This reads
+# the file and checks the first two lines, and returns every line.
+
+proc ::munvik::tables::small_table {path kind columns device} {
+    if {![file exists $path]} {
+        error "no $kind $path; build it with make tables"
+    }
+    if {[catch {open $path r} channel]} {
+        error "$kind $path cannot be read"
+    }
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set lines [split [string trimright $text \n] \n]
+
+    # Column names
+    set header [split [lindex $lines 0] \t]
+    foreach column $columns {
+        if {$column ni $header} {
+            error "$path line 1 lacks the column $column"
+        }
+    }
+    foreach column $header {
+        if {$column ni $columns} {
+            error "$path line 1 holds the extra column '$column'"
+        }
+    }
+    if {$header ne $columns} {
+        error "$path line 1 reads '[join $header { }]' where\
+               '[join $columns { }]' is expected"
+    }
+
+    # Description
+    if {![regexp {^#\s*(.*)$} [lindex $lines 1] -> pairs]
+        || ![string is list $pairs] || [llength $pairs] % 2} {
+        error "$path line 2 is not a '#' line of keys and values"
+    }
+    if {![dict exists $pairs device] || [dict get $pairs device] ne $device} {
+        error "$path line 2 does not give the device $device"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
 #  Table set
 # ------------------------------------------------------------------------------
 # A deck's tables are complete when every length's file exists and the deck

@@ -364,6 +364,7 @@ open and stands as a row of `signoff/pending`.
 | cells `cascodes`, `load_mirror`, `tail_mirror`, `bias` and `folded_cascode` | schematic and symbol, not laid out yet |
 | sizing | `munvik size` from the tables, the limits and the targets, with the whole bias network, its prediction at the 30 conditions and the block check at three; `tests/cases/provisional_sizing.tcl` stays a test input only |
 | benches | all seven, every row measured by sign-off on the schematic at the 30 conditions and the offset row with 30 samples |
+| characterisation | `make characterise` outside CI, every binding row 10% inside its limit on the schematic at every condition, and the sizer's figures within 10% of the benches |
 | guard-ring check | `munvik check guard_rings`, with its tests |
 | planted faults | GBW equation without 2 pi, tail width cut to a quarter (failing slew and GBW), layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, worked examples, prediction check | built, with their tests |
