@@ -198,7 +198,7 @@ while the others were being checked.
      - The gbw fault entry of sign-off, and a sizing test that the faulted
        design lies inside the input window
      - Built in this change. Under the fault the sizing keeps the pair's
-       density and sizes a pair current of 138 uA a side against 226 uA, and
+       density and sizes a pair current of 118 uA a side against 226 uA, and
        sign-off's ``gbw_two_pi`` entry fails the gbw row on the schematic
    * - 9
      - Guard-ring check passing with either pair ring

@@ -50,7 +50,7 @@ namespace eval ::munvik::size {
     variable fingers_limit 4000
 
     # Time steps of the slew model
-    variable slew_steps 2000
+    variable slew_steps 20000
 }
 
 # ------------------------------------------------------------------------------
