@@ -1050,3 +1050,30 @@ grid of the 30 conditions, and section 6 of the characterisation gives the
 loop bench there. The crossing of passives against transistors waits for the
 extracted wiring of the whole OTA, because the block holds no kit passive
 (``munvik:crossings:passives``).
+
+12. Review of the characterisation, the noise table and the slew model
+======================================================================
+
+A draw of 18 mutants (seed 20261228, one mutation on each of 18 lines drawn
+from the 620 lines of munvik/characterise.tcl, munvik/noise.tcl and
+munvik/size.tcl that hold a comparison, an operator or a constant) was run
+against ``tests/size.test``, ``tests/noise.test`` and
+``tests/characterise.test`` in copies of the checkout that held the tables
+but no netlist, so the tests that run a bench failed in every copy and are
+not counted. The other tests killed 16. The survivors are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Survivor
+     - Effect
+     - Cover now
+   * - The slew model's node curves stop one point short of 1.8 V
+     - None, because the curve holds its end value beyond its last point
+       and no folding node of the step comes near 1.8 V
+     - None needed
+   * - The failure list of the characterisation says "and 0 more" after
+       exactly ten failed runs
+     - A wrong word in a failure message
+     - None needed

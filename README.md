@@ -391,7 +391,9 @@ pending until the whole OTA is laid out. The worst figures are given below.
 ## 10. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone. The run of commit 2b7c8a3 builds the characterisation and mismatch
+clone. The run of commit ee47f9f adds the noise table, a 100-sample offset
+test and a GBW fault whose sizing runs the slower slew model for about 220 s.
+The run of commit 2b7c8a3 builds the characterisation and mismatch
 tables from nothing, sizes the folded cascode, draws and netlists every cell,
 runs the test suite and then sign-off whole, with every bench at the 30
 conditions on the schematic, the offset row with 30 samples and six faults.
@@ -400,6 +402,7 @@ to be taken.
 
 | commit | cores | how | time |
 |--------|-------|-----|------|
+| ee47f9f | 8 | the whole machine, with a mutation draw on three of its cores for the first half | 1073 s |
 | 2b7c8a3 | 8 | the whole machine | 532 s |
 | 2b7c8a3 | 2 | pinned with `taskset -c 0,1` | 857 s |
 | d2102f6 | 8 | the whole machine, before the benches | 463 s |
