@@ -468,7 +468,7 @@ proc ::munvik::mismatch::read_table {path device} {
             error "$where gives pairs $pairs, which is not a whole number of\
                    2 or more"
         }
-        set key [grid_length $length]
+        set key [::munvik::tables::grid_length $length]
         if {$key eq ""} {
             error "$where gives length $length, which is not a grid length\
                    ([join $::munvik::tables::lengths {, }] um)"
@@ -486,16 +486,6 @@ proc ::munvik::mismatch::read_table {path device} {
         }
     }
     dict create path $path rows $grid
-}
-
-# The grid's own form of a length, or an empty string off the grid
-proc ::munvik::mismatch::grid_length {length} {
-    foreach grid $::munvik::tables::lengths {
-        if {$grid == $length} {
-            return $grid
-        }
-    }
-    return ""
 }
 
 proc ::munvik::mismatch::table {device} {
@@ -529,7 +519,7 @@ proc ::munvik::mismatch::sigma {device length id_w} {
     if {![::munvik::lookup::is_number $length]} {
         error "$path: length '$length' is not a number"
     }
-    set key [grid_length $length]
+    set key [::munvik::tables::grid_length $length]
     if {$key eq ""} {
         error "$path has no rows for length $length um; lengths are the grid's\
                [lindex $lengths 0] to [lindex $lengths end] um\

@@ -361,7 +361,7 @@ proc ::munvik::noise::read_table {path device} {
                 error "$where gives $column $value, which is not above zero"
             }
         }
-        set key [grid_length $length]
+        set key [::munvik::tables::grid_length $length]
         if {$key eq ""} {
             error "$where gives length $length, which is not a grid length\
                    ([join $::munvik::tables::lengths {, }] um)"
@@ -375,16 +375,6 @@ proc ::munvik::noise::read_table {path device} {
         dict lappend grid $place [list $id_w $gm_id $svg]
     }
     dict create path $path rows $grid
-}
-
-# The grid's own form of a length, or an empty string off the grid
-proc ::munvik::noise::grid_length {length} {
-    foreach grid $::munvik::tables::lengths {
-        if {$grid == $length} {
-            return $grid
-        }
-    }
-    return ""
 }
 
 proc ::munvik::noise::table {device} {
@@ -424,7 +414,7 @@ proc ::munvik::noise::density {device length corner id_w} {
     if {![::munvik::lookup::is_number $length]} {
         error "$path: length '$length' is not a number"
     }
-    set key [grid_length $length]
+    set key [::munvik::tables::grid_length $length]
     if {$key eq ""} {
         error "$path has no rows for length $length um; lengths are the grid's\
                [lindex $lengths 0] to [lindex $lengths end] um\

@@ -286,10 +286,7 @@ proc ::munvik::size::load_targets {path} {
             error "targets file $path: role $role has no length"
         }
         set length [positive $path "role $role length" [dict get $entry length]]
-        if {![llength [lmap table $::munvik::tables::lengths {
-                 if {$table != $length} continue
-                 set table
-             }]]} {
+        if {[::munvik::tables::grid_length $length] eq ""} {
             error "targets file $path: role $role length $length um is not a\
                    table length ([join $::munvik::tables::lengths {, }])"
         }

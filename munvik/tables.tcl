@@ -63,6 +63,17 @@ proc ::munvik::tables::path {device length corner} {
     file join $folder $device $corner [length_name $length].tsv
 }
 
+# The grid's own form of a length, or an empty string off the grid
+proc ::munvik::tables::grid_length {length} {
+    variable lengths
+    foreach grid $lengths {
+        if {$grid == $length} {
+            return $grid
+        }
+    }
+    return ""
+}
+
 # Values of one sweep axis
 proc ::munvik::tables::axis {name} {
     variable $name
