@@ -8,6 +8,8 @@ CELLS   := $(GROUPS) folded_cascode
 PLANNED := input_pair sink_mirror
 MUNVIK  := tclsh bin/munvik
 SOURCES := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
+DESIGNED := signoff/folded_cascode.limits.toml design/folded_cascode/targets.tcl \
+            benches/levels.inc
 
 VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym)
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
@@ -31,8 +33,11 @@ bench-tables:
 	$(MUNVIK) tables --folder build/bench/tables --bench
 
 # The cells are built from the committed sizing, which sign-off holds equal
-# to the one that this target writes.
-design: tables
+# to the one that this target writes. The tables are an order-only
+# prerequisite, because their target always runs and finds complete decks.
+design: build/views/sizing.tcl
+
+build/views/sizing.tcl build/views/sizing.md &: $(SOURCES) $(DESIGNED) | tables
 	$(MUNVIK) size --out build/views
 
 schematic: $(VIEWS) $(NETLIST)

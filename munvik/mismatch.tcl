@@ -18,14 +18,18 @@ namespace eval ::munvik::mismatch {
     # Row densities in A/um, weak to strong inversion
     variable densities   {3e-8 1e-7 3e-7 1e-6 3e-6}
 
+    # A deck sweeps only the grid points within the margin of the gate
+    # voltages that the reference table gives for the densities. In the
+    # table build of seed 7411 every side's crossing lay within 20 mV of the
+    # tt_27 tables.
+    variable reference   tt_27
+    variable margin      0.05               ;# V
+
     # The kit draws a shift for every instance, so the two sides of a pair
     # must not correlate. A larger coefficient fails the deck.
     variable correlation 0.3
 
     variable columns {length id_w gm_id sigma_id sigma_vgs pairs}
-
-    # Tables read so far, by normalised path
-    variable cache [dict create]
 }
 
 # ------------------------------------------------------------------------------
@@ -41,17 +45,37 @@ proc ::munvik::mismatch::run_folder {device length} {
         mismatch_${device}_[::munvik::tables::length_name $length]
 }
 
-proc ::munvik::mismatch::sign {device} {
-    switch -- $device {
-        nfet_01v8 { return 1 }
-        pfet_01v8 { return -1 }
-        default   { error "no mismatch decks for device '$device'" }
-    }
+# Run folder and deck text of one length
+proc ::munvik::mismatch::run_deck {device length} {
+    list [run_folder $device $length] [table_deck $device $length]
 }
 
 # Gate values from start, stop and step
 proc ::munvik::mismatch::gate_values {gates} {
     ::munvik::tables::steps $gates
+}
+
+# Start, stop and step of the part of the gate grid that a table deck
+# sweeps. Both ends lie on the grid, so that every point solved is a point
+# of the whole sweep.
+proc ::munvik::mismatch::gate_range {device length} {
+    variable gates
+    variable densities
+    variable reference
+    variable margin
+    variable vds
+    set values [gate_values $gates]
+    set wanted {}
+    foreach density $densities {
+        lappend wanted [dict get [::munvik::lookup::at_current $device $length \
+                                      $reference $density $vds 0] vgs]
+    }
+    lassign $gates start - step
+    set low  [expr {int(floor(([min {*}$wanted] - $margin - $start) / $step + 1e-6))}]
+    set high [expr {int(ceil(([max {*}$wanted] + $margin - $start) / $step - 1e-6))}]
+    set low  [expr {max($low, 0)}]
+    set high [expr {min($high, [llength $values] - 1)}]
+    list [lindex $values $low] [lindex $values $high] $step
 }
 
 # ------------------------------------------------------------------------------
@@ -67,15 +91,11 @@ proc ::munvik::mismatch::deck {device length fingers pairs gates seed} {
     variable corner
     variable temperature
     variable vds
-    set sign [sign $device]
-    set parameters [join [lmap {key value} $::munvik::tables::finger {
-        string cat $key = $value
-    }]]
-    set lines [list \
+    set sign [::munvik::fingers::sign $device mismatch]
+    set parameters [::munvik::fingers::parameters]
+    set lines [::munvik::fingers::opening \
         "* $device mismatch, L $length um, $pairs pairs of $fingers fingers a\
-         side, $corner, $temperature C, seed $seed" \
-        ".lib \"[::munvik::tables::library]\" $corner" \
-        ".temp $temperature" ""]
+         side, $corner, $temperature C, seed $seed" $corner $temperature]
 
     set sides [expr {2 * $pairs}]
     set sensed {}
@@ -90,7 +110,7 @@ proc ::munvik::mismatch::deck {device length fingers pairs gates seed} {
 
     lassign $gates start stop step
     lappend lines "" "Vd d 0 [expr {$sign * $vds}]" "Vg g 0 0" "" \
-        .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        {*}[::munvik::fingers::control] \
         "dc vg [expr {$sign * $start}] [expr {$sign * $stop}] [expr {$sign * $step}]" \
         "wrdata sweep.txt [join $sensed]" .endc .end
     return "[join $lines \n]\n"
@@ -98,9 +118,8 @@ proc ::munvik::mismatch::deck {device length fingers pairs gates seed} {
 
 proc ::munvik::mismatch::table_deck {device length} {
     variable pairs
-    variable gates
     variable seed
-    deck $device $length 1 $pairs $gates $seed
+    deck $device $length 1 $pairs [gate_range $device $length] $seed
 }
 
 # ------------------------------------------------------------------------------
@@ -109,13 +128,7 @@ proc ::munvik::mismatch::table_deck {device length} {
 
 # The current of every side along the gate sweep, as magnitudes
 proc ::munvik::mismatch::read_sweep {path sign gates sides} {
-    if {![file readable $path]} {
-        error "sweep file $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
+    set lines [::munvik::fingers::read_lines $path "sweep file"]
     set rows [lrange $lines 1 end]
     if {[llength $rows] != [llength $gates]} {
         error "sweep file $path holds [llength $rows] rows, not [llength $gates]"
@@ -178,8 +191,12 @@ proc ::munvik::mismatch::crossing {gates currents target} {
 
 # Current of a swept curve at one gate value, log-linear between points
 proc ::munvik::mismatch::current_at {gates currents gate} {
+    if {$gate < [lindex $gates 0] || $gate > [lindex $gates end]} {
+        error "|VGS| [format %.5g $gate] V lies outside the sweep,\
+               [lindex $gates 0] to [lindex $gates end] V"
+    }
     set index [lsearch -sorted -real -bisect $gates $gate]
-    set index [expr {min(max($index, 0), [llength $gates] - 2)}]
+    set index [expr {min($index, [llength $gates] - 2)}]
     set low_gate [lindex $gates $index]
     set fraction [expr {($gate - $low_gate) / ([lindex $gates $index+1] - $low_gate)}]
     set lower [lindex $currents $index]
@@ -192,10 +209,18 @@ proc ::munvik::mismatch::current_at {gates currents gate} {
 }
 
 # gm/ID of a swept curve at one gate value, from central differences of the
-# log of the current at the sweep points
+# log of the current at the sweep points. The two points around the gate
+# need a point beyond them on either side, since a one-sided difference at
+# the end of the sweep would give another value.
 proc ::munvik::mismatch::gm_id_at {gates currents gate} {
-    set logs [lmap current $currents {expr {log($current)}}]
     set last [expr {[llength $gates] - 1}]
+    set index [lsearch -sorted -real -bisect $gates $gate]
+    if {$index < 1 || $index + 2 > $last} {
+        error "gm/ID at |VGS| [format %.5g $gate] V needs two sweep points on\
+               either side, and the sweep runs from [lindex $gates 0] to\
+               [lindex $gates end] V"
+    }
+    set logs [lmap current $currents {expr {log($current)}}]
     set slopes {}
     for {set k 0} {$k <= $last} {incr k} {
         set before [expr {max($k - 1, 0)}]
@@ -203,8 +228,6 @@ proc ::munvik::mismatch::gm_id_at {gates currents gate} {
         lappend slopes [expr {([lindex $logs $after] - [lindex $logs $before])
                               / ([lindex $gates $after] - [lindex $gates $before])}]
     }
-    set index [lsearch -sorted -real -bisect $gates $gate]
-    set index [expr {min(max($index, 0), $last - 1)}]
     set low_gate [lindex $gates $index]
     set fraction [expr {($gate - $low_gate) / ([lindex $gates $index+1] - $low_gate)}]
     set lower [lindex $slopes $index]
@@ -262,7 +285,9 @@ proc ::munvik::mismatch::statistics {gates currents width densities} {
         if {[catch {crossing $gates $mean $target} mean_gate]} {
             error "the mean device at ID/W $density A/um: $mean_gate"
         }
-        set gm_id [gm_id_at $gates $mean $mean_gate]
+        if {[catch {gm_id_at $gates $mean $mean_gate} gm_id]} {
+            error "the mean device at ID/W $density A/um: $gm_id"
+        }
 
         set at_current {}
         set at_gate {}
@@ -303,10 +328,8 @@ proc ::munvik::mismatch::header {device} {
     variable corner
     variable temperature
     variable seed
-    set info [list device $device width [dict get $::munvik::tables::finger w] \
-                  corner $corner temperature $temperature seed $seed \
-                  ngspice [::munvik::tables::ngspice_version]]
-    return "[join $columns \t]\n# $info\n"
+    ::munvik::fingers::header $columns $device \
+        [list corner $corner temperature $temperature seed $seed]
 }
 
 proc ::munvik::mismatch::row_line {length row} {
@@ -315,18 +338,20 @@ proc ::munvik::mismatch::row_line {length row} {
         [dict get $row pairs]
 }
 
-# Rows of one deck's sweep. Sides that drew no mismatch or that correlate
-# fail the deck.
-proc ::munvik::mismatch::table_rows {device length folder} {
+# Rows of one deck's sweep over GATES. Sides that drew no mismatch or that
+# correlate fail the deck.
+proc ::munvik::mismatch::table_rows {device length folder gates} {
     variable pairs
-    variable gates
     variable densities
     variable correlation
     set values [gate_values $gates]
-    set currents [read_sweep [file join $folder sweep.txt] [sign $device] \
+    set currents [read_sweep [file join $folder sweep.txt] \
+                      [::munvik::fingers::sign $device mismatch] \
                       $values [expr {2 * $pairs}]]
     set width [dict get $::munvik::tables::finger w]
-    set rows [statistics $values $currents $width $densities]
+    if {[catch {statistics $values $currents $width $densities} rows]} {
+        error "$device L=$length, $rows"
+    }
     foreach row $rows {
         set where "$device L=$length at ID/W [dict get $row id_w] A/um"
         foreach name {sigma_id sigma_vgs} {
@@ -347,74 +372,33 @@ proc ::munvik::mismatch::table_rows {device length folder} {
 # Writes the rows of one finished deck into its run folder and stamps it.
 # The device's table is written once every length has its rows.
 proc ::munvik::mismatch::finish {device length folder} {
-    set lines [lmap row [table_rows $device $length $folder] {
+    set gates [gate_range $device $length]
+    set lines [lmap row [table_rows $device $length $folder $gates] {
         row_line $length $row
     }]
-    ::munvik::write_file [file join $folder rows.tsv] "[join $lines \n]\n"
-    file delete [file join $folder sweep.txt]
-    ::munvik::write_file [file join $folder tables.cir] \
+    ::munvik::fingers::store $folder $lines sweep.txt \
         [table_deck $device $length]
     assemble $device
 }
 
 proc ::munvik::mismatch::assemble {device} {
-    set text [header $device]
-    foreach length $::munvik::tables::lengths {
-        set folder [run_folder $device $length]
-        if {![stamped $device $length]} {
-            return 0
-        }
-        set channel [open [file join $folder rows.tsv] r]
-        append text [read $channel]
-        close $channel
-    }
-    set path [path $device]
-    file mkdir [file dirname $path]
-    ::munvik::write_file $path $text
-    return 1
+    ::munvik::fingers::assemble [path $device] [header $device] \
+        $::munvik::tables::lengths [list ::munvik::mismatch::run_deck $device]
 }
 
 # ------------------------------------------------------------------------------
 #  Runs of the table build
 # ------------------------------------------------------------------------------
-# A deck is complete when its run folder holds its rows and a stamp equal to
-# today's deck, and the device's table holds a row for every density at its
-# length.
 
-proc ::munvik::mismatch::stamped {device length} {
-    set folder [run_folder $device $length]
-    set stamp [file join $folder tables.cir]
-    if {![file readable $stamp] || ![file readable [file join $folder rows.tsv]]} {
-        return 0
-    }
-    set channel [open $stamp r]
-    set stored [read $channel]
-    close $channel
-    expr {$stored eq [table_deck $device $length]}
-}
-
+# Complete once the table holds a row for every density at the length
 proc ::munvik::mismatch::complete {device length} {
     variable densities
-    if {![stamped $device $length]} {
-        return 0
-    }
-    set path [path $device]
-    if {![file readable $path]} {
-        return 0
-    }
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 2 end]
-    close $channel
-    set found 0
-    foreach line $lines {
-        set first [lindex [split $line \t] 0]
-        if {[::munvik::lookup::is_number $first] && $first == $length} {
-            incr found
-        }
-    }
-    expr {$found == [llength $densities]}
+    ::munvik::fingers::complete {*}[run_deck $device $length] [path $device] \
+        $length [llength $densities]
 }
 
+# The decks take their gate range from the reference tables, so they are
+# formed once those are complete.
 proc ::munvik::mismatch::runs {} {
     variable seed
     set runs {}
@@ -429,6 +413,7 @@ proc ::munvik::mismatch::runs {} {
                 folder [run_folder $device $length] \
                 text [table_deck $device $length] files {sweep.txt} seed $seed]
         }
+        ::munvik::lookup::forget
     }
     dict create runs $runs skipped $skipped
 }
@@ -439,47 +424,8 @@ proc ::munvik::mismatch::runs {} {
 
 proc ::munvik::mismatch::read_table {path device} {
     variable columns
-    set lines [::munvik::tables::small_table $path "mismatch table" $columns $device]
-
-    # Rows, by grid length
-    set grid [dict create]
-    set line_number 2
-    foreach line [lrange $lines 2 end] {
-        incr line_number
-        set where "$path line $line_number"
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "$where holds [llength $fields] fields where\
-                   [llength $columns] are expected"
-        }
-        foreach column $columns field $fields {
-            if {![::munvik::lookup::is_number $field]} {
-                error "$where gives $column '$field', which is not a number"
-            }
-        }
-        lassign $fields length id_w gm_id sigma_id sigma_vgs pairs
-        foreach column {id_w gm_id sigma_id sigma_vgs} {
-            if {!([set $column] > 0)} {
-                error "$where gives $column [set $column], which is not above\
-                       zero"
-            }
-        }
-        if {![regexp {^[1-9][0-9]*$} $pairs] || $pairs < 2} {
-            error "$where gives pairs $pairs, which is not a whole number of\
-                   2 or more"
-        }
-        set key [::munvik::tables::grid_length $length]
-        if {$key eq ""} {
-            error "$where gives length $length, which is not a grid length\
-                   ([join $::munvik::tables::lengths {, }] um)"
-        }
-        if {[dict exists $grid $key]
-            && $id_w <= [lindex [dict get $grid $key] end 0]} {
-            error "$where gives id_w $id_w, which is not above the id_w of the\
-                   row before it at length $key"
-        }
-        dict lappend grid $key [list $id_w $gm_id $sigma_id $sigma_vgs]
-    }
+    set grid [::munvik::fingers::read_rows $path "mismatch table" $columns \
+                  $device ::munvik::mismatch::row_values]
     foreach length $::munvik::tables::lengths {
         if {![dict exists $grid $length]} {
             error "$path holds no row for the grid length $length um"
@@ -488,22 +434,34 @@ proc ::munvik::mismatch::read_table {path device} {
     dict create path $path rows $grid
 }
 
+proc ::munvik::mismatch::row_values {where fields} {
+    variable columns
+    foreach column $columns field $fields {
+        if {![::munvik::lookup::is_number $field]} {
+            error "$where gives $column '$field', which is not a number"
+        }
+    }
+    lassign $fields length id_w gm_id sigma_id sigma_vgs pairs
+    foreach column {id_w gm_id sigma_id sigma_vgs} {
+        if {!([set $column] > 0)} {
+            error "$where gives $column [set $column], which is not above\
+                   zero"
+        }
+    }
+    if {![regexp {^[1-9][0-9]*$} $pairs] || $pairs < 2} {
+        error "$where gives pairs $pairs, which is not a whole number of\
+               2 or more"
+    }
+    list {} $length [list $id_w $gm_id $sigma_id $sigma_vgs]
+}
+
 proc ::munvik::mismatch::table {device} {
-    variable cache
-    if {$device ni $::munvik::tables::devices} {
-        error "no mismatch table for device '$device' ([path $device]);\
-               devices are [join $::munvik::tables::devices {, }]"
-    }
-    set path [file normalize [path $device]]
-    if {![dict exists $cache $path]} {
-        dict set cache $path [read_table $path $device]
-    }
-    dict get $cache $path
+    ::munvik::fingers::table mismatch $device [path $device] \
+        ::munvik::mismatch::read_table
 }
 
 proc ::munvik::mismatch::forget {} {
-    variable cache
-    set cache [dict create]
+    ::munvik::fingers::forget mismatch
 }
 
 # ------------------------------------------------------------------------------
@@ -515,51 +473,15 @@ proc ::munvik::mismatch::forget {} {
 proc ::munvik::mismatch::sigma {device length id_w} {
     set table [table $device]
     set path [dict get $table path]
-    set lengths $::munvik::tables::lengths
-    if {![::munvik::lookup::is_number $length]} {
-        error "$path: length '$length' is not a number"
-    }
-    set key [::munvik::tables::grid_length $length]
-    if {$key eq ""} {
-        error "$path has no rows for length $length um; lengths are the grid's\
-               [lindex $lengths 0] to [lindex $lengths end] um\
-               ([join $lengths {, }])"
-    }
-    if {![::munvik::lookup::is_number $id_w]} {
-        error "$path: id_w '$id_w' is not a number"
-    }
-    set rows [dict get $table rows $key]
-    set lowest  [lindex $rows 0 0]
-    set highest [lindex $rows end 0]
-    if {$id_w < $lowest || $id_w > $highest} {
-        error "$path: id_w $id_w A/um is outside the rows of length $key um,\
-               $lowest to $highest A/um"
-    }
-
-    set index 0
-    while {[lindex $rows $index 0] < $id_w} {
-        incr index
-    }
-    set upper [lindex $rows $index]
-    if {[lindex $upper 0] == $id_w} {
-        set values [lrange $upper 1 end]
-    } else {
-        set lower [lindex $rows $index-1]
-        set fraction [expr {log($id_w / [lindex $lower 0])
-                            / log([lindex $upper 0] / [lindex $lower 0])}]
-        set values [lmap low [lrange $lower 1 end] high [lrange $upper 1 end] {
-            expr {$low + $fraction * ($high - $low)}
-        }]
-    }
-    lassign $values gm_id sigma_id sigma_vgs
+    set key [::munvik::fingers::grid_key $path $length]
+    lassign [::munvik::fingers::interpolate $path [dict get $table rows $key] \
+                 $id_w "length $key um" linear] gm_id sigma_id sigma_vgs
     dict create gm_id $gm_id sigma_id $sigma_id sigma_vgs $sigma_vgs
 }
 
 # Pair sigmas for FINGERS fingers a side, each drawing its own shift
 proc ::munvik::mismatch::pair_sigma {device length id_w fingers} {
-    if {![regexp {^[1-9][0-9]*$} $fingers]} {
-        error "fingers '$fingers' is not a positive whole number"
-    }
+    ::munvik::fingers::check_count $fingers
     set result [sigma $device $length $id_w]
     set root [expr {sqrt($fingers)}]
     foreach name {sigma_id sigma_vgs} {

@@ -89,6 +89,7 @@ foreach concern {
     toml.tcl
     ngspice.tcl
     tables.tcl
+    fingers.tcl
     mismatch.tcl
     noise.tcl
     lookup.tcl
@@ -98,6 +99,7 @@ foreach concern {
     topologies/telescopic.tcl
     topologies/miller.tcl
     topologies/symmetrical.tcl
+    report.tcl
     size.tcl
     characterise.tcl
     cells.tcl

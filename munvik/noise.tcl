@@ -20,10 +20,7 @@ namespace eval ::munvik::noise {
 
     variable columns {corner length id_w gm_id svg}
 
-    # Tables read so far, by normalised path
-    variable cache [dict create]
-
-    # Deck texts formed by the build, by device and corner
+    # Deck texts formed by the build, by device and process
     variable texts [dict create]
 }
 
@@ -35,16 +32,13 @@ proc ::munvik::noise::path {device} {
     file join $::munvik::tables::folder $device noise.tsv
 }
 
-proc ::munvik::noise::run_folder {device corner} {
-    file join $::munvik::tables::folder runs noise_${device}_$corner
+proc ::munvik::noise::run_folder {device process} {
+    file join $::munvik::tables::folder runs noise_${device}_$process
 }
 
-proc ::munvik::noise::sign {device} {
-    switch -- $device {
-        nfet_01v8 { return 1 }
-        pfet_01v8 { return -1 }
-        default   { error "no noise decks for device '$device'" }
-    }
+# Run folder and deck text of one process
+proc ::munvik::noise::run_deck {device process} {
+    list [run_folder $device $process] [today_deck $device $process]
 }
 
 # Fingers of a deck in order, each as {length id_w}
@@ -59,8 +53,12 @@ proc ::munvik::noise::fingers {} {
     return $result
 }
 
-proc ::munvik::noise::spectrum_file {index} {
-    return noise$index.txt
+proc ::munvik::noise::op_file {temperature} {
+    return op_[string map {- m} $temperature].txt
+}
+
+proc ::munvik::noise::spectrum_file {temperature index} {
+    return noise_[string map {- m} $temperature]_$index.txt
 }
 
 proc ::munvik::noise::vector {device index} {
@@ -74,42 +72,58 @@ proc ::munvik::noise::vector {device index} {
 # for its density, and a sense source in its drain. A CCVS of 1 ohm turns
 # the sensed current into the output of the finger's noise analysis, so the
 # input-referred density is the finger's own gate noise. The other fingers'
-# noise flows into the shared drain source and is not seen.
+# noise flows into the shared drain source and is not seen. One deck holds
+# the three temperatures of a process, each set with its own gate voltages
+# before its operating point, so that the kit's library is read once.
 
-proc ::munvik::noise::deck {device corner} {
+# Control lines that bias every finger for one corner
+proc ::munvik::noise::bias_lines {device corner} {
     variable vds
-    variable sweep
-    set sign [sign $device]
-    lassign [::munvik::tables::corner_parts $corner] process temperature
-    set parameters [join [lmap {key value} $::munvik::tables::finger {
-        string cat $key = $value
-    }]]
-    set lines [list \
-        "* $device gate noise at $process, $temperature C, VDS $vds V" \
-        ".lib \"[::munvik::tables::library]\" $process" \
-        ".temp $temperature" ""]
-
-    set saved {}
+    set sign [::munvik::fingers::sign $device noise]
+    set temperature [lindex [::munvik::tables::corner_parts $corner] 1]
+    set lines [list [::munvik::tables::temperature_line $temperature]]
     foreach finger [fingers] index [lsearch -all [fingers] *] {
         lassign $finger length density
         set row [::munvik::lookup::at_current $device $length $corner \
                      $density $vds 0]
         set gate [format %.6f [expr {$sign * [dict get $row vgs]}]]
+        lappend lines "alter vg$index dc = $gate"
+    }
+    return $lines
+}
+
+proc ::munvik::noise::deck {device process} {
+    variable vds
+    variable sweep
+    set sign [::munvik::fingers::sign $device noise]
+    set temperatures $::munvik::tables::temperatures
+    set parameters [::munvik::fingers::parameters]
+    set lines [list "* $device gate noise at $process, [join $temperatures {, }]\
+                     C, VDS $vds V" \
+                   ".lib \"[::munvik::tables::library]\" $process" ""]
+
+    set saved {}
+    foreach finger [fingers] index [lsearch -all [fingers] *] {
+        lassign $finger length density
         lappend lines \
             "Vsense$index d d$index 0" \
             "Xf$index d$index g$index 0 0 sky130_fd_pr__$device $parameters\
              l=$length" \
-            "Vg$index g$index 0 dc $gate ac 1" \
+            "Vg$index g$index 0 dc 0 ac 1" \
             "H$index o$index 0 Vsense$index 1"
         lappend saved "i(vsense$index)" [vector $device $index]
     }
 
-    lappend lines "" "Vd d 0 [expr {$sign * $vds}]" "" .control \
-        "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        op "wrdata op.txt [join $saved]"
-    foreach index [lsearch -all [fingers] *] {
-        lappend lines "noise v(o$index) vg$index $sweep" "setplot previous" \
-            "wrdata [spectrum_file $index] inoise_spectrum"
+    lappend lines "" "Vd d 0 [expr {$sign * $vds}]" "" \
+        {*}[::munvik::fingers::control]
+    foreach temperature $temperatures {
+        set corner [::munvik::tables::corner_name $process $temperature]
+        lappend lines {*}[bias_lines $device $corner] op \
+            "wrdata [op_file $temperature] [join $saved]"
+        foreach index [lsearch -all [fingers] *] {
+            lappend lines "noise v(o$index) vg$index $sweep" "setplot previous" \
+                "wrdata [spectrum_file $temperature $index] inoise_spectrum"
+        }
     }
     lappend lines .endc .end
     return "[join $lines \n]\n"
@@ -119,19 +133,9 @@ proc ::munvik::noise::deck {device corner} {
 #  Run output
 # ------------------------------------------------------------------------------
 
-proc ::munvik::noise::read_lines {path} {
-    if {![file readable $path]} {
-        error "output file $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    return $lines
-}
-
 # Current magnitude and gm of every finger at the operating point
 proc ::munvik::noise::read_op {path count} {
-    set lines [read_lines $path]
+    set lines [::munvik::fingers::read_lines $path "output file"]
     if {[llength $lines] != 2} {
         error "output file $path holds [expr {[llength $lines] - 1}] rows, not 1"
     }
@@ -153,7 +157,7 @@ proc ::munvik::noise::read_op {path count} {
 # Input-referred density at the middle point of the sweep
 proc ::munvik::noise::read_spectrum {path} {
     variable frequency
-    set lines [read_lines $path]
+    set lines [::munvik::fingers::read_lines $path "output file"]
     if {[llength $lines] != 4} {
         error "output file $path holds [expr {[llength $lines] - 1}] rows, not 3"
     }
@@ -176,13 +180,15 @@ proc ::munvik::noise::read_spectrum {path} {
     return $density
 }
 
-# One row dict for each finger. A finger whose current misses its density
-# fails the deck, since its noise would stand for another density.
+# One row dict for each finger of one corner. A finger whose current misses
+# its density fails the deck, since its noise would stand for another density.
 proc ::munvik::noise::table_rows {device corner folder} {
     variable current_tolerance
+    set temperature [lindex [::munvik::tables::corner_parts $corner] 1]
     set width [dict get $::munvik::tables::finger w]
     set fingers [fingers]
-    set points [read_op [file join $folder op.txt] [llength $fingers]]
+    set points [read_op [file join $folder [op_file $temperature]] \
+                    [llength $fingers]]
     set rows {}
     foreach finger $fingers point $points index [lsearch -all $fingers *] {
         lassign $finger length density
@@ -197,7 +203,8 @@ proc ::munvik::noise::table_rows {device corner folder} {
         if {!($gm > 0)} {
             error "$where: gm is $gm"
         }
-        set svg [read_spectrum [file join $folder [spectrum_file $index]]]
+        set svg [read_spectrum [file join $folder \
+                                    [spectrum_file $temperature $index]]]
         lappend rows [dict create corner $corner length $length id_w $density \
                           gm_id [expr {$gm / $current}] svg $svg]
     }
@@ -212,10 +219,8 @@ proc ::munvik::noise::header {device} {
     variable columns
     variable vds
     variable frequency
-    set info [list device $device width [dict get $::munvik::tables::finger w] \
-                  vds $vds vsb 0 frequency $frequency \
-                  ngspice [::munvik::tables::ngspice_version]]
-    return "[join $columns \t]\n# $info\n"
+    ::munvik::fingers::header $columns $device \
+        [list vds $vds vsb 0 frequency $frequency]
 }
 
 proc ::munvik::noise::row_line {row} {
@@ -224,85 +229,57 @@ proc ::munvik::noise::row_line {row} {
         [dict get $row svg]
 }
 
-# Writes the rows of one finished deck into its run folder and stamps it.
-# The device's table is written once every corner has its rows.
-proc ::munvik::noise::finish {device corner folder} {
-    set lines [lmap row [table_rows $device $corner $folder] {row_line $row}]
-    ::munvik::write_file [file join $folder rows.tsv] "[join $lines \n]\n"
-    foreach name [glob -nocomplain -directory $folder -tails op.txt noise*.txt] {
-        file delete [file join $folder $name]
+# Writes the rows of one finished deck, corner by corner, into its run
+# folder and stamps it. The device's table is written once every process
+# has its rows.
+proc ::munvik::noise::finish {device process folder} {
+    set lines {}
+    foreach temperature $::munvik::tables::temperatures {
+        set corner [::munvik::tables::corner_name $process $temperature]
+        foreach row [table_rows $device $corner $folder] {
+            lappend lines [row_line $row]
+        }
     }
-    ::munvik::write_file [file join $folder tables.cir] \
-        [today_deck $device $corner]
+    ::munvik::fingers::store $folder $lines \
+        [glob -nocomplain -directory $folder -tails op_*.txt noise_*.txt] \
+        [today_deck $device $process]
     assemble $device
 }
 
 proc ::munvik::noise::assemble {device} {
-    set text [header $device]
-    foreach corner [::munvik::tables::corners] {
-        if {![stamped $device $corner [today_deck $device $corner]]} {
-            return 0
-        }
-        set channel [open [file join [run_folder $device $corner] rows.tsv] r]
-        append text [read $channel]
-        close $channel
-    }
-    set path [path $device]
-    file mkdir [file dirname $path]
-    ::munvik::write_file $path $text
-    return 1
+    ::munvik::fingers::assemble [path $device] [header $device] \
+        $::munvik::tables::processes [list ::munvik::noise::run_deck $device]
 }
 
 # ------------------------------------------------------------------------------
 #  Runs of the table build
 # ------------------------------------------------------------------------------
 # The decks take their gate voltages from the characterisation tables, so
-# they are formed and run once those are complete. A deck is complete when
-# its run folder holds its rows and a stamp equal to today's deck, and the
-# device's table holds a row for every finger at its corner. The lookup
-# tables are dropped after each deck is formed, so that the build holds one
-# corner's tables at a time rather than all of them.
+# they are formed and run once those are complete. The lookup tables are
+# dropped after each deck is formed, so that the build holds one process's
+# tables at a time rather than all of them.
 
 # The deck that the build formed, else one formed now
-proc ::munvik::noise::today_deck {device corner} {
+proc ::munvik::noise::today_deck {device process} {
     variable texts
-    set key [list $device $corner]
+    set key [list $device $process]
     if {[dict exists $texts $key]} {
         return [dict get $texts $key]
     }
-    deck $device $corner
+    deck $device $process
 }
 
-proc ::munvik::noise::stamped {device corner text} {
-    set folder [run_folder $device $corner]
-    set stamp [file join $folder tables.cir]
-    if {![file readable $stamp] || ![file readable [file join $folder rows.tsv]]} {
-        return 0
-    }
-    set channel [open $stamp r]
-    set stored [read $channel]
-    close $channel
-    expr {$stored eq $text}
-}
-
-proc ::munvik::noise::complete {device corner text} {
-    if {![stamped $device $corner $text]} {
-        return 0
-    }
-    set path [path $device]
-    if {![file readable $path]} {
-        return 0
-    }
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 2 end]
-    close $channel
-    set found 0
-    foreach line $lines {
-        if {[lindex [split $line \t] 0] eq $corner} {
-            incr found
+# Complete once the table holds a row for every finger at every corner of
+# the process
+proc ::munvik::noise::complete {device process text} {
+    foreach temperature $::munvik::tables::temperatures {
+        set corner [::munvik::tables::corner_name $process $temperature]
+        if {![::munvik::fingers::complete [run_folder $device $process] $text \
+                  [path $device] $corner [llength [fingers]]]} {
+            return 0
         }
     }
-    expr {$found == [llength [fingers]]}
+    return 1
 }
 
 proc ::munvik::noise::runs {} {
@@ -310,20 +287,23 @@ proc ::munvik::noise::runs {} {
     set runs {}
     set skipped 0
     foreach device $::munvik::tables::devices {
-        foreach corner [::munvik::tables::corners] {
-            set text [deck $device $corner]
-            dict set texts [list $device $corner] $text
+        foreach process $::munvik::tables::processes {
+            set text [deck $device $process]
+            dict set texts [list $device $process] $text
             ::munvik::lookup::forget
-            if {[complete $device $corner $text]} {
+            if {[complete $device $process $text]} {
                 incr skipped
                 continue
             }
-            set files [list op.txt]
-            foreach index [lsearch -all [fingers] *] {
-                lappend files [spectrum_file $index]
+            set files {}
+            foreach temperature $::munvik::tables::temperatures {
+                lappend files [op_file $temperature]
+                foreach index [lsearch -all [fingers] *] {
+                    lappend files [spectrum_file $temperature $index]
+                }
             }
-            lappend runs [dict create name [list noise $device $corner] \
-                folder [run_folder $device $corner] text $text files $files]
+            lappend runs [dict create name [list noise $device $process] \
+                folder [run_folder $device $process] text $text files $files]
         }
     }
     dict create runs $runs skipped $skipped
@@ -335,64 +315,35 @@ proc ::munvik::noise::runs {} {
 
 proc ::munvik::noise::read_table {path device} {
     variable columns
-    set lines [::munvik::tables::small_table $path "noise table" $columns $device]
+    dict create path $path rows [::munvik::fingers::read_rows $path \
+        "noise table" $columns $device ::munvik::noise::row_values]
+}
 
-    # Rows, by corner and grid length
-    set grid [dict create]
-    set line_number 2
-    foreach line [lrange $lines 2 end] {
-        incr line_number
-        set where "$path line $line_number"
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "$where holds [llength $fields] fields where\
-                   [llength $columns] are expected"
-        }
-        lassign $fields corner length id_w gm_id svg
-        if {[catch {::munvik::tables::corner_parts $corner}]} {
-            error "$where gives corner '$corner', which is not a table corner"
-        }
-        foreach column [lrange $columns 1 end] {
-            set value [set $column]
-            if {![::munvik::lookup::is_number $value]} {
-                error "$where gives $column '$value', which is not a number"
-            }
-            if {!($value > 0)} {
-                error "$where gives $column $value, which is not above zero"
-            }
-        }
-        set key [::munvik::tables::grid_length $length]
-        if {$key eq ""} {
-            error "$where gives length $length, which is not a grid length\
-                   ([join $::munvik::tables::lengths {, }] um)"
-        }
-        set place [list $corner $key]
-        if {[dict exists $grid $place]
-            && $id_w <= [lindex [dict get $grid $place] end 0]} {
-            error "$where gives id_w $id_w, which is not above the id_w of the\
-                   row before it at $corner and length $key"
-        }
-        dict lappend grid $place [list $id_w $gm_id $svg]
+proc ::munvik::noise::row_values {where fields} {
+    variable columns
+    lassign $fields corner length id_w gm_id svg
+    if {[catch {::munvik::tables::corner_parts $corner}]} {
+        error "$where gives corner '$corner', which is not a table corner"
     }
-    dict create path $path rows $grid
+    foreach column [lrange $columns 1 end] {
+        set value [set $column]
+        if {![::munvik::lookup::is_number $value]} {
+            error "$where gives $column '$value', which is not a number"
+        }
+        if {!($value > 0)} {
+            error "$where gives $column $value, which is not above zero"
+        }
+    }
+    list [list $corner] $length [list $id_w $gm_id $svg]
 }
 
 proc ::munvik::noise::table {device} {
-    variable cache
-    if {$device ni $::munvik::tables::devices} {
-        error "no noise table for device '$device' ([path $device]);\
-               devices are [join $::munvik::tables::devices {, }]"
-    }
-    set path [file normalize [path $device]]
-    if {![dict exists $cache $path]} {
-        dict set cache $path [read_table $path $device]
-    }
-    dict get $cache $path
+    ::munvik::fingers::table noise $device [path $device] \
+        ::munvik::noise::read_table
 }
 
 proc ::munvik::noise::forget {} {
-    variable cache
-    set cache [dict create]
+    ::munvik::fingers::forget noise
 }
 
 # ------------------------------------------------------------------------------
@@ -404,61 +355,25 @@ proc ::munvik::noise::forget {} {
 proc ::munvik::noise::density {device length corner id_w} {
     set table [table $device]
     set path [dict get $table path]
-    set lengths $::munvik::tables::lengths
     set corners [lsort -unique [lmap place [dict keys [dict get $table rows]] {
         lindex $place 0
     }]]
     if {$corner ni $corners} {
         error "$path has no rows for corner '$corner'"
     }
-    if {![::munvik::lookup::is_number $length]} {
-        error "$path: length '$length' is not a number"
-    }
-    set key [::munvik::tables::grid_length $length]
-    if {$key eq ""} {
-        error "$path has no rows for length $length um; lengths are the grid's\
-               [lindex $lengths 0] to [lindex $lengths end] um\
-               ([join $lengths {, }])"
-    }
+    set key [::munvik::fingers::grid_key $path $length]
     set place [list $corner $key]
     if {![dict exists $table rows $place]} {
         error "$path has no rows for length $key um at $corner"
     }
-    if {![::munvik::lookup::is_number $id_w]} {
-        error "$path: id_w '$id_w' is not a number"
-    }
-    set rows [dict get $table rows $place]
-    set lowest  [lindex $rows 0 0]
-    set highest [lindex $rows end 0]
-    if {$id_w < $lowest || $id_w > $highest} {
-        error "$path: id_w $id_w A/um is outside the rows of length $key um at\
-               $corner, $lowest to $highest A/um"
-    }
-
-    set index 0
-    while {[lindex $rows $index 0] < $id_w} {
-        incr index
-    }
-    set upper [lindex $rows $index]
-    if {[lindex $upper 0] == $id_w} {
-        set values [lrange $upper 1 end]
-    } else {
-        set lower [lindex $rows $index-1]
-        set fraction [expr {log($id_w / [lindex $lower 0])
-                            / log([lindex $upper 0] / [lindex $lower 0])}]
-        set values [lmap low [lrange $lower 1 end] high [lrange $upper 1 end] {
-            expr {exp(log($low) + $fraction * (log($high) - log($low)))}
-        }]
-    }
-    lassign $values gm_id svg
+    lassign [::munvik::fingers::interpolate $path [dict get $table rows $place] \
+                 $id_w "length $key um at $corner" log] gm_id svg
     dict create gm_id $gm_id svg $svg
 }
 
 # The same for FINGERS fingers in parallel, whose noise adds in power
 proc ::munvik::noise::gate_noise {device length corner id_w fingers} {
-    if {![regexp {^[1-9][0-9]*$} $fingers]} {
-        error "fingers '$fingers' is not a positive whole number"
-    }
+    ::munvik::fingers::check_count $fingers
     set result [density $device $length $corner $id_w]
     dict set result svg [expr {[dict get $result svg] / sqrt($fingers)}]
     return $result

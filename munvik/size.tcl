@@ -51,6 +51,11 @@ namespace eval ::munvik::size {
 
     # Time steps of the slew model
     variable slew_steps 20000
+
+    # Worker processes of the command, and the reply last read
+    variable workers {}
+    variable most_workers 8
+    variable replied {}
 }
 
 # ------------------------------------------------------------------------------
@@ -705,12 +710,12 @@ proc ::munvik::size::offset_budget {op} {
 # The step is followed in time on the device tables: the shift moves over
 # its edge time, and the tail node, both folding nodes, the mirror's gate
 # node and two weakly held bias nodes are charged by the currents into them.
-# The bias nodes are followed because on the step bench they set the largest
-# slope: a folding node that swings up lifts the sinks' gate vbn through the
+# The bias nodes are followed because on the step bench they set the edge's
+# pace: a folding node that swings up lifts the sinks' gate vbn through the
 # sinks' gate-drain capacitance, which raises both sinks' currents, and the
 # load cascodes' gate vcp follows the mirror's drain nodes, which pushes the
-# top devices into triode on the rising edge. The output's largest slope on
-# each edge is the slew rate.
+# top devices into triode on the rising edge. The slew rate is the average
+# slope from 20% to 80% of each edge, as the step bench measures it.
 
 # Linear interpolation in values at even steps, {first step values}, held
 # at the end values beyond them. A curve {first step {} logs} holds the
@@ -926,6 +931,8 @@ proc ::munvik::size::bias_coupling {op} {
         load_time   [expr {$load_gate / [dict get $devices pcas_bias gm]}]
 }
 
+# Average slope of each edge from 20% to 80% of the step, rising edge
+# first, in V/us
 proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
     variable slew_steps
     set devices [dict get $op devices]
@@ -978,7 +985,7 @@ proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
         set moved     0.0
         set time      0.0
         set tail_rate 0.0
-        set fastest   0.0
+        set crossed   {}
         for {set k 0} {$k < $slew_steps && $moved < 0.99 * $step} {incr k} {
             set rate    [expr {$time < $edge ? $step / $edge : 0.0}]
             set shifted [expr {min($step, $step * $time / $edge)}]
@@ -1009,7 +1016,6 @@ proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
             set into_out  [expr {$ratio * $load - $cascode_current(n)
                                  + $input_n * ($sense * $rate + $tail_rate)}]
             set slope [expr {$into_out / ($cout - $input + $input_n)}]
-            set fastest [expr {max($fastest, $sense * $slope)}]
 
             # Neither the output nor the gate node moves more than 5 mV a step.
             # Steps are held to 40 ps because the tail and folding nodes are
@@ -1025,7 +1031,15 @@ proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
                                  / ($tail_node + $input_n + $input_p)}]
             set node_tail [expr {$node_tail + $dt * $tail_rate}]
             set gate  [expr {$gate + $dt * $into_gate / $cgate}]
+            set before $moved
             set moved [expr {$moved + $sense * $dt * $slope}]
+            foreach share {0.2 0.8} {
+                set level [expr {$share * $step}]
+                if {![dict exists $crossed $share] && $before < $level && $moved >= $level} {
+                    dict set crossed $share \
+                        [expr {$time + $dt * ($level - $before) / ($moved - $before)}]
+                }
+            }
             set charge 0.0
             foreach side {p n} {
                 set cgd [sample [dict get $curves sink_cgd] $fold($side)]
@@ -1044,7 +1058,8 @@ proc ::munvik::size::slew {op sizing levels cout cgate wiring} {
             error "the slew model at [dict get $op condition name] moves the output\
                    [format %.3f $moved] V of the $step V step in $slew_steps steps"
         }
-        lappend result [expr {$fastest / 1e6}]
+        lappend result [expr {0.6 * $step
+                              / ([dict get $crossed 0.8] - [dict get $crossed 0.2]) / 1e6}]
     }
     return $result
 }
@@ -1122,10 +1137,10 @@ proc ::munvik::size::reference_fingers {role device length id_w fingers budget q
     return $count
 }
 
-proc ::munvik::size::spec {targets role fingers current} {
+proc ::munvik::size::spec {targets role fingers} {
     set entry [role_entry $targets $role]
     dict create model [dict get $entry device] width [::munvik::topologies::finger_width] \
-        length [dict get $entry length] fingers $fingers current $current
+        length [dict get $entry length] fingers $fingers
 }
 
 # Current of one finger of the NMOS cascode bias stack at its gate voltage:
@@ -1246,29 +1261,28 @@ proc ::munvik::size::block {targets levels densities pair_current ratio} {
     set stack [round_to [expr {$ncas_current / $one_stack}] 1]
 
     dict create \
-        input_pair  [dict create pair [spec $targets pair $pair_fingers \
-                                           [expr {$tail_current / 2.0}]]] \
+        input_pair  [dict create pair [spec $targets pair $pair_fingers]] \
         tail_mirror [dict create \
-            tail  [spec $targets tail $tail_fingers $tail_current] \
-            diode [spec $targets tail $diode_fingers $diode_current]] \
+            tail  [spec $targets tail $tail_fingers] \
+            diode [spec $targets tail $diode_fingers]] \
         sink_mirror [dict create \
-            sink      [spec $targets sink $sink_fingers $sink_current] \
-            reference [spec $targets sink $reference $reference_current] \
+            sink      [spec $targets sink $sink_fingers] \
+            reference [spec $targets sink $reference] \
             rows      [dict get $targets rows sink_mirror]] \
-        cascodes    [dict create ncas [spec $targets ncas $ncas_fingers $branch]] \
+        cascodes    [dict create ncas [spec $targets ncas $ncas_fingers]] \
         load_mirror [dict create \
-            top  [spec $targets top $top_fingers $branch] \
-            pcas [spec $targets pcas $pcas_fingers $branch]] \
+            top  [spec $targets top $top_fingers] \
+            pcas [spec $targets pcas $pcas_fingers]] \
         bias [dict create \
-            input        [spec $targets bias_input $input_fingers $iref] \
-            tail_feed    [spec $targets bias_input $feed_fingers $diode_current] \
-            pcas_feed    [spec $targets bias_input $pcas_feed $pcas_current] \
-            pcas_bias    [spec $targets pcas_bias $pcas_bias $pcas_current] \
-            ncas_source  [spec $targets tail $ncas_source $ncas_current] \
-            ncas_bias    [spec $targets ncas_bias $stack $ncas_current] \
-            ncas_foot    [spec $targets ncas_bias $stack $ncas_current] \
-            sink_source  [spec $targets tail $source_fingers $reference_current] \
-            sink_cascode [spec $targets ncas $guard_fingers $reference_current]]
+            input        [spec $targets bias_input $input_fingers] \
+            tail_feed    [spec $targets bias_input $feed_fingers] \
+            pcas_feed    [spec $targets bias_input $pcas_feed] \
+            pcas_bias    [spec $targets pcas_bias $pcas_bias] \
+            ncas_source  [spec $targets tail $ncas_source] \
+            ncas_bias    [spec $targets ncas_bias $stack] \
+            ncas_foot    [spec $targets ncas_bias $stack] \
+            sink_source  [spec $targets tail $source_fingers] \
+            sink_cascode [spec $targets ncas $guard_fingers]]
 }
 
 # ------------------------------------------------------------------------------
@@ -1303,15 +1317,157 @@ proc ::munvik::size::design_condition {targets} {
         corner $corner name [condition_name $corner $vdd]
 }
 
-# Every condition's operating point and figures
-proc ::munvik::size::predict {sizing limits levels targets} {
-    set result {}
-    foreach condition [dict get $limits conditions] {
-        set op [operating $sizing $levels $condition]
-        lappend result [dict create condition $condition op $op \
-                            figures [figures $op $sizing $levels $targets]]
+# ------------------------------------------------------------------------------
+#  Workers
+# ------------------------------------------------------------------------------
+# Every pass of the sizing loop predicts all 30 conditions, and each is
+# independent of the others, so the command spreads them over worker
+# processes that read their tables once and keep them. A message is its
+# length in characters on a line of its own, then the message.
+
+proc ::munvik::size::send {channel message} {
+    if {[catch {
+        puts $channel [string length $message]
+        puts -nonewline $channel $message
+        flush $channel
+    } problem]} {
+        error "a sizing worker could not take a request: $problem"
     }
-    return $result
+}
+
+# Returns the next message, or an empty list at the end of the channel
+proc ::munvik::size::receive {channel} {
+    if {[gets $channel count] < 0} {
+        return {}
+    }
+    if {![string is digit -strict $count]} {
+        error "a sizing worker sent '$count' where a message length was due"
+    }
+    set message [read $channel $count]
+    if {[string length $message] != $count} {
+        error "a sizing worker sent [string length $message] of $count characters"
+    }
+    list $message
+}
+
+proc ::munvik::size::start_workers {count} {
+    variable workers
+    variable most_workers
+    stop_workers
+    set count  [expr {min($count, $most_workers)}]
+    set script [file join $::munvik::root munvik worker.tcl]
+    for {set index 0} {$index < $count} {incr index} {
+        set channel [open |[list [info nameofexecutable] $script 2>@ stderr] r+]
+        fconfigure $channel -encoding utf-8 -translation lf -buffering full
+        send $channel [list folder $::munvik::tables::folder]
+        lappend workers $channel
+    }
+}
+
+proc ::munvik::size::stop_workers {} {
+    variable workers
+    foreach channel $workers {
+        catch {close $channel}
+    }
+    set workers {}
+}
+
+proc ::munvik::size::heard {channel} {
+    variable replied
+    fileevent $channel readable {}
+    set replied [list $channel [receive $channel]]
+}
+
+# Runs prediction on every request and returns the results in order. A
+# failed request fails the whole, with the first failure's message, once
+# every worker has answered.
+proc ::munvik::size::spread {names requests} {
+    variable workers
+    variable replied
+    set waiting [lsearch -all $requests *]
+    set busy    [dict create]
+    set answers [dict create]
+    while {[llength $waiting] || [dict size $busy]} {
+        foreach channel $workers {
+            if {[dict exists $busy $channel] || ![llength $waiting]} {
+                continue
+            }
+            set waiting [lassign $waiting index]
+            dict set busy $channel $index
+            send $channel [lindex $requests $index]
+            fileevent $channel readable [list [namespace current]::heard $channel]
+        }
+        vwait [namespace current]::replied
+        lassign $replied channel message
+        set index [dict get $busy $channel]
+        dict unset busy $channel
+        if {![llength $message]} {
+            set workers [lsearch -all -inline -not -exact $workers $channel]
+            catch {close $channel}
+            dict set answers $index [list error "a sizing worker ended while\
+                predicting [dict get [lindex $names $index] name]"]
+            if {![llength $workers] && [llength $waiting]} {
+                error "every sizing worker has ended"
+            }
+            continue
+        }
+        dict set answers $index [lindex $message 0]
+    }
+    set results {}
+    foreach index [lsearch -all $requests *] {
+        set answer [dict get $answers $index]
+        if {[catch {llength $answer} length] || $length != 2
+            || [lindex $answer 0] ni {ok error}} {
+            error "a sizing worker answered neither ok nor error while\
+                   predicting [dict get [lindex $names $index] name]"
+        }
+        lassign $answer state value
+        if {$state ne "ok"} {
+            error $value
+        }
+        lappend results $value
+    }
+    return $results
+}
+
+# The loop of a worker process: a first message names the table folder,
+# then every request is answered with {ok RESULT} or {error MESSAGE}.
+proc ::munvik::size::serve {} {
+    fconfigure stdin  -encoding utf-8 -translation lf
+    fconfigure stdout -encoding utf-8 -translation lf -buffering full
+    set first [receive stdin]
+    if {![llength $first] || [lindex $first 0 0] ne "folder"} {
+        error "a sizing worker got no table folder"
+    }
+    set ::munvik::tables::folder [lindex $first 0 1]
+    while {[llength [set message [receive stdin]]]} {
+        lassign [lindex $message 0] sizing levels condition targets
+        if {[catch {prediction $sizing $levels $condition $targets} result]} {
+            send stdout [list error $result]
+        } else {
+            send stdout [list ok $result]
+        }
+    }
+}
+
+# Every condition's operating point and figures
+proc ::munvik::size::prediction {sizing levels condition targets} {
+    set op [operating $sizing $levels $condition]
+    dict create condition $condition op $op \
+        figures [figures $op $sizing $levels $targets]
+}
+
+proc ::munvik::size::predict {sizing limits levels targets} {
+    variable workers
+    set conditions [dict get $limits conditions]
+    if {[llength $workers] < 2} {
+        return [lmap condition $conditions {
+            prediction $sizing $levels $condition $targets
+        }]
+    }
+    spread $conditions [lmap condition $conditions {
+        list $sizing $levels $condition $targets
+    }]
 }
 
 # The least or greatest of one figure over the conditions, with its
@@ -1543,19 +1699,6 @@ proc ::munvik::size::sizing_text {design} {
 #  Sizing report
 # ------------------------------------------------------------------------------
 
-proc ::munvik::size::table {header rows} {
-    set lines [list "| [join $header { | }] |" \
-                   "|[join [lmap column $header {string cat ---}] |]|"]
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-    }
-    join $lines \n
-}
-
-proc ::munvik::size::percent {value} {
-    format "%+.1f %%" [expr {100 * $value}]
-}
-
 # Report columns: figure, heading, format
 proc ::munvik::size::columns {} {
     return {
@@ -1611,7 +1754,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
             [format %.1f [dict get $device gm_id]] \
             [format %.3f [dict get $device vgs]] [format %.3f [dict get $device vds]]]
     }
-    lappend lines [table {device cell role model "L um" fingers "W um" "ID uA" gm/ID "VGS V" "VDS V"} $body] ""
+    lappend lines [::munvik::report::table {device cell role model "L um" fingers "W um" "ID uA" gm/ID "VGS V" "VDS V"} $body] ""
 
     # Supply current by branch
     lappend lines "## 2. Supply current by branch" "" \
@@ -1631,7 +1774,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
     }
     lappend body [list total [format %.1f [expr {[dict get $op supply] * 1e6}]] \
         [format %.1f [expr {[dict get $worst_entry op supply] * 1e6}]]]
-    lappend lines [table [list branch "design uA" \
+    lappend lines [::munvik::report::table [list branch "design uA" \
         "[dict get $worst_entry condition name] uA"] $body] ""
 
     # Rows
@@ -1647,7 +1790,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
         set margin [margin $spec $value]
         lappend body [list $row [expr {$row in $binding ? "binding" : "stretch"}] \
             "[sense $spec] [limit $spec] [dict get $spec unit]" [format %.4g $value] \
-            $name [percent $margin] [expr {$margin < 0 ? "miss" : "met"}]]
+            $name [::munvik::report::percent $margin] [expr {$margin < 0 ? "miss" : "met"}]]
     }
     lassign [worst $predictions window min] value name
     lappend body [list input_window headroom "min $headroom V" [format %.3f $value] \
@@ -1657,7 +1800,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
     lappend body [list diode_node headroom "min $headroom V" [format %.3f $value] \
         $name [format "%+.3f V" [expr {$value - $headroom}]] \
         [expr {$value < $headroom ? "miss" : "met"}]]
-    lappend lines [table {row kind limit worst condition margin verdict} $body] ""
+    lappend lines [::munvik::report::table {row kind limit worst condition margin verdict} $body] ""
 
     # Every condition
     lappend lines "## 4. Every condition" "" \
@@ -1675,13 +1818,13 @@ proc ::munvik::size::report_text {design limits targets levels} {
             set name [expr {$figure in {slew_rise slew_fall} ? "slew" : $figure}]
             set cell [format $format $value]
             if {[dict exists $rows $name min] || [dict exists $rows $name max]} {
-                append cell " ([percent [margin [dict get $rows $name] $value]])"
+                append cell " ([::munvik::report::percent [margin [dict get $rows $name] $value]])"
             }
             lappend row $cell
         }
         lappend body $row
     }
-    lappend lines [table $header $body] ""
+    lappend lines [::munvik::report::table $header $body] ""
 
     # Headroom
     lappend lines "## 5. Headroom" "" \
@@ -1703,7 +1846,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
             [format %.3f [dict get $nodes mirror_gate]] \
             [format %.3f [dict get $entry op devices tail vds]]]
     }
-    lappend lines [table {condition "window low V" "window high V" "input margin V" \
+    lappend lines [::munvik::report::table {condition "window low V" "window high V" "input margin V" \
         "diode margin V" "fold V" "diode node V" "tail VSD V"} $body] ""
 
     # Offset
@@ -1717,7 +1860,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
     dict for {group value} $budget {
         lappend body [list $group [format %.3f [expr {$value * 1e3}]]]
     }
-    lappend lines [table {group "sigma mV"} $body] ""
+    lappend lines [::munvik::report::table {group "sigma mV"} $body] ""
 
     # Ratios
     lappend lines "## 7. Branch ratios" "" \
@@ -1732,7 +1875,7 @@ proc ::munvik::size::report_text {design limits targets levels} {
             [format %.0f [dict get $candidate supply]] \
             [expr {[dict get $candidate shortfall] <= 1 ? "yes" : "no"}]]
     }
-    lappend lines [table {ratio "least GBW MHz" "least slew V/us" "greatest supply uA" \
+    lappend lines [::munvik::report::table {ratio "least GBW MHz" "least slew V/us" "greatest supply uA" \
         "meets goals"} $body] ""
 
     # Predicted misses
@@ -1787,7 +1930,12 @@ proc ::munvik::size::command {arguments} {
     set limits  [load_limits [dict get $values limits]]
     set targets [load_targets [dict get $values targets]]
     set levels  [load_levels [dict get $values levels]]
-    set design  [design $limits $targets $levels]
+    start_workers [::munvik::ngspice::jobs]
+    try {
+        set design [design $limits $targets $levels]
+    } finally {
+        stop_workers
+    }
     dict set design inputs [list [dict get $values limits] \
         [dict get $values targets] [dict get $values levels]]
 

@@ -98,11 +98,14 @@ proc ::munvik::tables::steps {spec} {
 # ------------------------------------------------------------------------------
 #  Decks
 # ------------------------------------------------------------------------------
-# Every length of one device and corner sits in one deck as a parallel device
-# with a sense source of its own. The model bin is chosen when the netlist is
-# read, so an alter of l would keep the wrong bin. PMOS devices are driven
-# with negative gate and drain voltages and a positive bulk, and every table
-# gives them as positive VSG, VSD and VBS.
+# Every length of one device and process sits in one deck as a parallel
+# device with a sense source of its own. The model bin is chosen when the
+# netlist is read, so an alter of l would keep the wrong bin. The deck sets
+# each temperature in turn with the option command, because every ngspice
+# start reads the kit's library, which takes 4 to 5 s of CPU (a deck of one
+# transistor and an operating point). PMOS devices are driven with negative
+# gate and drain voltages and a positive bulk, and every table gives them as
+# positive VSG, VSD and VBS.
 
 proc ::munvik::tables::library {} {
     global env
@@ -126,24 +129,29 @@ proc ::munvik::tables::vector {device index quantity} {
     return "@m.xl$index.msky130_fd_pr__${device}\[$quantity\]"
 }
 
-proc ::munvik::tables::sweep_file {index vsb_index} {
-    return sweep_l${index}_b${vsb_index}.txt
+proc ::munvik::tables::sweep_file {temperature index vsb_index} {
+    return sweep_[string map {- m} $temperature]_l${index}_b${vsb_index}.txt
 }
 
-proc ::munvik::tables::deck_text {device process temperature} {
+# Control line that sets the temperature of the analyses after it
+proc ::munvik::tables::temperature_line {temperature} {
+    return "option temp=$temperature"
+}
+
+proc ::munvik::tables::deck_text {device process} {
     variable lengths
     variable finger
     variable vgs
     variable vds
+    variable temperatures
     switch -- $device {
         nfet_01v8 { set sign 1 }
         pfet_01v8 { set sign -1 }
         default   { error "no tables for device '$device'" }
     }
     set lines [list \
-        "* $device characterisation at $process, $temperature C" \
-        ".lib \"[library]\" $process" \
-        ".temp $temperature" ""]
+        "* $device characterisation at $process, [join $temperatures {, }] C" \
+        ".lib \"[library]\" $process" ""]
 
     set parameters [join [lmap {key value} $finger {string cat $key = $value}]]
     foreach length $lengths index [lsearch -all $lengths *] {
@@ -169,14 +177,18 @@ proc ::munvik::tables::deck_text {device process temperature} {
     set sweep [list dc vg [expr {$sign * $gate_start}] [expr {$sign * $gate_stop}] \
                    [expr {$sign * $gate_step}] vd [expr {$sign * $drain_start}] \
                    [expr {$sign * $drain_stop}] [expr {$sign * $drain_step}]]
-    foreach bias [axis vsb] vsb_index [lsearch -all [axis vsb] *] {
-        lappend lines "alter vb = [expr {-$sign * $bias}]" [join $sweep]
-        foreach index [lsearch -all $lengths *] {
-            set vectors [list "i(vsense$index)"]
-            foreach quantity [quantities] {
-                lappend vectors [vector $device $index $quantity]
+    foreach temperature $temperatures {
+        lappend lines [temperature_line $temperature]
+        foreach bias [axis vsb] vsb_index [lsearch -all [axis vsb] *] {
+            lappend lines "alter vb = [expr {-$sign * $bias}]" [join $sweep]
+            foreach index [lsearch -all $lengths *] {
+                set vectors [list "i(vsense$index)"]
+                foreach quantity [quantities] {
+                    lappend vectors [vector $device $index $quantity]
+                }
+                lappend lines "wrdata [sweep_file $temperature $index\
+                                   $vsb_index] [join $vectors]"
             }
-            lappend lines "wrdata [sweep_file $index $vsb_index] [join $vectors]"
         }
     }
     lappend lines .endc .end
@@ -271,10 +283,11 @@ proc ::munvik::tables::header {device length corner} {
     return "[join $columns \t]\n# $info\n"
 }
 
-# Writes the tables of one finished run, one file per length.
+# Writes the tables of one corner of a finished run, one file per length.
 proc ::munvik::tables::write_run {device corner folder} {
     variable lengths
     variable finger
+    set temperature [lindex [corner_parts $corner] 1]
     set sign   [expr {$device eq "pfet_01v8" ? -1 : 1}]
     set width  [dict get $finger w]
     set gates  [axis vgs]
@@ -283,7 +296,8 @@ proc ::munvik::tables::write_run {device corner folder} {
     foreach length $lengths index [lsearch -all $lengths *] {
         set lines {}
         foreach bias [axis vsb] vsb_index [lsearch -all [axis vsb] *] {
-            set path [file join $folder [sweep_file $index $vsb_index]]
+            set path [file join $folder [sweep_file $temperature $index\
+                                             $vsb_index]]
             set rows [read_sweep $path $sign]
             foreach values $rows number [lsearch -all $rows *] {
                 set gate  [lindex $gates [expr {$number % [llength $gates]}]]
@@ -353,19 +367,20 @@ proc ::munvik::tables::small_table {path kind columns device} {
 # ------------------------------------------------------------------------------
 #  Table set
 # ------------------------------------------------------------------------------
-# A deck's tables are complete when every length's file exists and the deck
-# that wrote them equals the deck of today's grid and kit, so a second build
-# runs nothing. A run folder keeps its deck and log, and its sweep files are
-# removed once the tables are written.
+# A deck's tables are complete when the file of every temperature and length
+# exists and the deck that wrote them equals the deck of today's grid and
+# kit, so a second build runs nothing. A run folder keeps its deck and log,
+# and its sweep files are removed once the tables are written.
 
-proc ::munvik::tables::run_folder {device corner} {
+proc ::munvik::tables::run_folder {device process} {
     variable folder
-    file join $folder runs ${device}_$corner
+    file join $folder runs ${device}_$process
 }
 
-proc ::munvik::tables::complete {device corner text} {
+proc ::munvik::tables::complete {device process text} {
     variable lengths
-    set stamp [file join [run_folder $device $corner] tables.cir]
+    variable temperatures
+    set stamp [file join [run_folder $device $process] tables.cir]
     if {![file readable $stamp]} {
         return 0
     }
@@ -375,9 +390,12 @@ proc ::munvik::tables::complete {device corner text} {
     if {$stored ne $text} {
         return 0
     }
-    foreach length $lengths {
-        if {![file exists [path $device $length $corner]]} {
-            return 0
+    foreach temperature $temperatures {
+        set corner [corner_name $process $temperature]
+        foreach length $lengths {
+            if {![file exists [path $device $length $corner]]} {
+                return 0
+            }
         }
     }
     return 1
@@ -386,58 +404,62 @@ proc ::munvik::tables::complete {device corner text} {
 proc ::munvik::tables::build {} {
     variable devices
     variable lengths
+    variable processes
+    variable temperatures
     set runs {}
     set skipped 0
     foreach device $devices {
-        foreach corner [corners] {
-            lassign [corner_parts $corner] process temperature
-            set text [deck_text $device $process $temperature]
-            if {[complete $device $corner $text]} {
+        foreach process $processes {
+            set text [deck_text $device $process]
+            if {[complete $device $process $text]} {
                 incr skipped
                 continue
             }
             set files {}
-            foreach index [lsearch -all $lengths *] {
-                foreach vsb_index [lsearch -all [axis vsb] *] {
-                    lappend files [sweep_file $index $vsb_index]
+            foreach temperature $temperatures {
+                foreach index [lsearch -all $lengths *] {
+                    foreach vsb_index [lsearch -all [axis vsb] *] {
+                        lappend files [sweep_file $temperature $index $vsb_index]
+                    }
                 }
             }
-            lappend runs [dict create name [list $device $corner] \
-                folder [run_folder $device $corner] text $text files $files]
+            lappend runs [dict create name [list $device $process] \
+                folder [run_folder $device $process] text $text files $files]
         }
     }
-    set mismatch [::munvik::mismatch::runs]
-    set pairs [dict get $mismatch runs]
     set total [expr {[llength $runs] + $skipped}]
     puts "tables: $skipped of $total decks complete, [llength $runs] to run\
           on [::munvik::ngspice::jobs] workers"
-    puts "mismatch: [dict get $mismatch skipped] of [expr {[llength $pairs]\
-          + [dict get $mismatch skipped]}] decks complete, [llength $pairs] to run"
     flush stdout
 
-    set all [concat $runs $pairs]
     variable finished 0
     variable failures {}
-    ::munvik::ngspice::run_pool $all \
-        [list ::munvik::tables::finished [llength $all]]
+    ::munvik::ngspice::run_pool $runs \
+        [list ::munvik::tables::finished [llength $runs]]
     if {[llength $failures]} {
-        error "[llength $failures] of [llength $all] table decks failed:\
+        error "[llength $failures] of [llength $runs] table decks failed:\
                [join $failures {; }]"
     }
 
-    # Noise decks, biased from the finished tables
+    # Mismatch and noise decks, formed from the finished tables
     ::munvik::lookup::forget
+    set mismatch [::munvik::mismatch::runs]
+    set pairs [dict get $mismatch runs]
+    puts "mismatch: [dict get $mismatch skipped] of [expr {[llength $pairs]\
+          + [dict get $mismatch skipped]}] decks complete, [llength $pairs] to run"
     set noise [::munvik::noise::runs]
     set fingers [dict get $noise runs]
     puts "noise: [dict get $noise skipped] of [expr {[llength $fingers]\
           + [dict get $noise skipped]}] decks complete, [llength $fingers] to run"
     flush stdout
+
+    set small [concat $pairs $fingers]
     set finished 0
-    ::munvik::ngspice::run_pool $fingers \
-        [list ::munvik::tables::finished [llength $fingers]]
+    ::munvik::ngspice::run_pool $small \
+        [list ::munvik::tables::finished [llength $small]]
     if {[llength $failures]} {
-        error "[llength $failures] of [llength $fingers] noise decks failed:\
-               [join $failures {; }]"
+        error "[llength $failures] of [llength $small] mismatch and noise\
+               decks failed: [join $failures {; }]"
     }
     dict create tables [llength $runs] mismatch [llength $pairs] \
         noise [llength $fingers]
@@ -472,14 +494,17 @@ proc ::munvik::tables::finished {count name result} {
     flush stdout
 }
 
-proc ::munvik::tables::finish {device corner} {
-    set folder [run_folder $device $corner]
-    write_run $device $corner $folder
+proc ::munvik::tables::finish {device process} {
+    variable temperatures
+    set folder [run_folder $device $process]
+    foreach temperature $temperatures {
+        write_run $device [corner_name $process $temperature] $folder
+    }
     foreach path [glob -nocomplain -directory $folder sweep_*.txt] {
         file delete $path
     }
     ::munvik::write_file [file join $folder tables.cir] \
-        [deck_text $device {*}[corner_parts $corner]]
+        [deck_text $device $process]
 }
 
 # ------------------------------------------------------------------------------
@@ -539,11 +564,12 @@ proc ::munvik::tables::command {arguments} {
     set cpu  [cpu_seconds]
     set ran  [build]
     if {$bench} {
-        variable devices
         variable lengths
+        variable temperatures
         set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
         set cpu  [expr {[cpu_seconds] - $cpu}]
-        set points [expr {[dict get $ran tables] * [llength $lengths]
+        set points [expr {[dict get $ran tables] * [llength $temperatures]
+                          * [llength $lengths]
                           * [llength [axis vgs]] * [llength [axis vds]]
                           * [llength [axis vsb]]}]
         puts [format "bench: %d table, %d mismatch and %d noise decks on %d\

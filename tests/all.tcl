@@ -15,6 +15,17 @@ namespace eval ::driver {
         pattern *.test \
         pending [file join $root signoff pending]]
 
+    # Files that run longest start first, so that the last to finish is a
+    # short one
+    variable first {
+        characterise.test size.test extracted.test tables.test mismatch.test
+        noise.test
+    }
+
+    # Files running, by channel, and the file that ended last
+    variable running [dict create]
+    variable ended   {}
+
     variable miss_prefix munvik:miss:
 
     variable summary_pattern [join {
@@ -130,19 +141,72 @@ proc ::driver::read_pending {path} {
 #  Running one file
 # ------------------------------------------------------------------------------
 
+# Files run side by side, as many as there are workers (MUNVIK_JOBS, or
+# nproc). Each file's test runs of ngspice share the same cores.
+
+proc ::driver::jobs {} {
+    global env
+    if {[info exists env(MUNVIK_JOBS)]} {
+        set count $env(MUNVIK_JOBS)
+    } elseif {[catch {exec nproc < /dev/null} count]} {
+        usage "MUNVIK_JOBS is not set and nproc fails: $count"
+    }
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        usage "the worker count '$count' is not a positive whole number"
+    }
+    return $count
+}
+
+# The longest files first, then the others in name order
+proc ::driver::schedule {paths} {
+    variable first
+    set early {}
+    foreach name $first {
+        foreach path $paths {
+            if {[file tail $path] eq $name} {
+                lappend early $path
+            }
+        }
+    }
+    concat $early [lmap path $paths {
+        if {$path in $early} continue
+        set path
+    }]
+}
+
 # tcltest makes its temporary files in the working folder unless told, so
 # each file gets a folder of its own under build/.
 
-proc ::driver::run_file {path} {
+proc ::driver::start_file {path} {
     variable root
     variable verbose
+    variable running
     set scratch [file join $root build tests [file rootname [file tail $path]]]
     file mkdir $scratch
     set command [list [info nameofexecutable] $path \
                      -verbose $verbose -tmpdir $scratch]
     set channel [open |[list {*}$command < /dev/null 2>@1] r]
-    set output [read $channel]
+    fconfigure $channel -blocking 0
+    dict set running $channel [dict create path $path output ""]
+    fileevent $channel readable [list [namespace current]::heard $channel]
+}
 
+proc ::driver::heard {channel} {
+    variable running
+    variable ended
+    dict with running $channel {
+        append output [read $channel]
+    }
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set entry [dict get $running $channel]
+        dict unset running $channel
+        set ended [list $channel [dict get $entry path] [dict get $entry output]]
+    }
+}
+
+proc ::driver::finish_file {channel path output} {
+    fconfigure $channel -blocking 1
     set status 0
     set killed ""
     if {[catch {close $channel} message options]} {
@@ -393,16 +457,33 @@ proc ::driver::main {arguments} {
         set width [expr {max($width, [string length [shown $path]])}]
     }
 
-    set runs {}
-    foreach path $paths {
-        set run [run_file $path]
-        set counts [tally [dict get $run results]]
-        puts [format "%-*s %4d passed %4d failed %4d skipped" $width \
-                  [shown $path] [dict get $counts passed] \
-                  [dict get $counts failed] [dict get $counts skipped]]
-        flush stdout
-        lappend runs $run
+    # Each file's line is printed in name order once it and every file
+    # before it have ended
+    variable running
+    variable ended
+    set jobs     [jobs]
+    set waiting  [schedule $paths]
+    set finished [dict create]
+    set printed  0
+    while {[llength $waiting] || [dict size $running]} {
+        while {[dict size $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting path]
+            start_file $path
+        }
+        vwait [namespace current]::ended
+        dict set finished [lindex $ended 1] [finish_file {*}$ended]
+        while {$printed < [llength $paths]
+               && [dict exists $finished [lindex $paths $printed]]} {
+            set path [lindex $paths $printed]
+            set counts [tally [dict get $finished $path results]]
+            puts [format "%-*s %4d passed %4d failed %4d skipped" $width \
+                      [shown $path] [dict get $counts passed] \
+                      [dict get $counts failed] [dict get $counts skipped]]
+            flush stdout
+            incr printed
+        }
     }
+    set runs [lmap path $paths {dict get $finished $path}]
 
     set verdict [judge $runs $pending $options]
     foreach group {misses notes failures} {

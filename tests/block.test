@@ -179,6 +179,31 @@ test block-report-worst {the report closes with the worst ratio of each kind} -b
     "tt_27_1v8     worst branch ratio 1.030 (load), tolerance 5 %" \
     "tt_27_1v8     worst supply ratio 1.010 (supply), tolerance 5 %"]
 
+# Rows worked out from the entries:
+#   ID   452.7 uA predicted, 430.0 uA simulated, ratio 0.950
+#   gm   5.1 mS, 4.9 mS, ratio 0.961
+#   gds  12.5 uS, 14.0 uS, ratio 1.120
+#   load 145.2 uA, 150.3 uA, ratio 1.035
+#   supply 620.0 uA, 601.4 uA, ratio 0.970
+test block-report-rows {a device row and the branch rows give each value in its\
+        unit, predicted then simulated, and their ratio} -body {
+    set device [dict create name tail role tail \
+        predicted [dict create id 452.7e-6 gm 5.1e-3 gds 12.5e-6 vds 0.412] \
+        simulated [dict create id 430.0e-6 gm 4.9e-3 gds 14.0e-6 vds 0.398]]
+    set load [dict create name load role branch \
+        predicted [dict create current 145.2e-6] \
+        simulated [dict create current 150.3e-6]]
+    set supply [dict create name supply role supply \
+        predicted [dict create current 620.0e-6] \
+        simulated [dict create current 601.4e-6]]
+    set lines [split [::munvik::check::block::report tt_27_1v8 \
+        [written [list $device] [list $load] [list $supply]] 0.15] \n]
+    concat [lrange $lines 1 1] [lrange $lines 4 5]
+} -result [list \
+    "tt_27_1v8     tail         tail            452.70uA   430.00uA  0.950   5.1000mS  4.9000mS  0.961   12.500uS  14.000uS  1.120   0.412  0.398" \
+    "tt_27_1v8     load           145.20uA   150.30uA  1.035" \
+    "tt_27_1v8     supply         620.00uA   601.40uA  0.970"]
+
 # ------------------------------------------------------------------------------
 #  Inputs that cannot be checked
 # ------------------------------------------------------------------------------

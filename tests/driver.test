@@ -200,4 +200,59 @@ test driver-5.2 {an option without a value stops the driver} -body {
         [printed $run "all.tcl: option --pattern has no value"]
 } -result {2 1}
 
+# ------------------------------------------------------------------------------
+#  Files side by side
+# ------------------------------------------------------------------------------
+# The two side_*.case files pass only while both run at once, and the driver
+# keeps their scratch folders under its root's build/tests.
+
+proc drive_with {jobs case args} {
+    global env
+    set saved [expr {[info exists env(MUNVIK_JOBS)] ? $env(MUNVIK_JOBS) : ""}]
+    set env(MUNVIK_JOBS) $jobs
+    try {
+        drive $case {*}$args
+    } finally {
+        if {$saved eq ""} {
+            unset env(MUNVIK_JOBS)
+        } else {
+            set env(MUNVIK_JOBS) $saved
+        }
+    }
+}
+
+proc clear_marks {} {
+    set root [file dirname $::here]
+    foreach side {alpha beta} {
+        file delete [file join $root build tests side_$side started] \
+            [file join $root build tests side_$side ended]
+    }
+}
+
+test driver-6.1 {two workers run two files at once and print them in name order, though the later name ends first} -setup {
+    clear_marks
+} -body {
+    set run [drive_with 2 side_by_side]
+    list {*}[verdict $run] \
+        [lsearch -all -inline -glob [dict get $run lines] "*side_*.case*"]
+} -result [list 0 {0 listed misses} {3 passed, 0 failed} [list \
+    "tests/cases/driver/side_by_side/side_alpha.case    2 passed    0 failed    0 skipped" \
+    "tests/cases/driver/side_by_side/side_beta.case     1 passed    0 failed    0 skipped"]]
+
+test driver-6.2 {one worker runs one file at a time, so the first never sees the second} -setup {
+    clear_marks
+} -body {
+    set run [drive_with 1 side_by_side]
+    list {*}[verdict $run] \
+        [printed $run "failed        side-alpha in *side_alpha.case"]
+} -result {1 {0 listed misses} {1 passed, 2 failed} 1}
+
+test driver-6.3 {a worker count that is not a positive whole number stops the driver} -body {
+    lmap jobs {0 two} {
+        set run [drive_with $jobs clean]
+        list [dict get $run status] \
+            [printed $run "all.tcl: the worker count '$jobs' is not a positive whole number"]
+    }
+} -result {{2 1} {2 1}}
+
 cleanupTests

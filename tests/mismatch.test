@@ -88,10 +88,11 @@ proc exponential_curves {gates shifts slope} {
     }
 }
 
-# A sweep file of the table's gate sweep and one curve a side
-proc write_sweep {folder curves} {
+# A sweep file of a gate sweep, given by start, stop and step, and one curve
+# a side
+proc write_sweep {folder sweep curves} {
     file mkdir $folder
-    set gates [::munvik::mismatch::gate_values $::munvik::mismatch::gates]
+    set gates [::munvik::mismatch::gate_values $sweep]
     set lines [list "v-sweep [lrepeat [llength $curves] i]"]
     foreach gate $gates index [lsearch -all $gates *] {
         set line [list [expr {-$gate}]]
@@ -112,6 +113,19 @@ proc save_settings {} {
 proc restore_settings {} {
     lassign $::saved_settings ::munvik::mismatch::pairs ::munvik::mismatch::seed
     use $::built
+}
+
+# A tables folder that holds the built tt_27 tables of every device and no
+# mismatch table, so that decks can be formed and none is complete
+proc reference_only {name} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    foreach device $::munvik::tables::devices {
+        file mkdir [file join $folder $device]
+        file link -symbolic [file join $folder $device tt_27] \
+            [file join $::built $device tt_27]
+    }
+    return $folder
 }
 
 # ------------------------------------------------------------------------------
@@ -366,14 +380,85 @@ test mismatch-density-below {a density below the bottom of the sweep fails} -bod
 } -result "the mean device at ID/W 1e-7 A/um: 5e-07 A lies below 1.742e-06 A at\
     the bottom of the sweep, |VGS| 0.3 V"
 
+# Curves of equal shifts cross at 0.04 ln(5 ID/W / 1 nA), so the density of
+# a crossing at VGS is 1 nA exp(VGS / 40 mV) / 5 um. The sweep runs from
+# 0.40 to 0.60 V, and gm/ID at a crossing needs the points of its interval
+# and one more on either side.
+proc density_at {gate} {
+    expr {1e-9 * exp($gate / 0.04) / 5}
+}
+
+test mismatch-gm-id-ends {a mean crossing in the first or last interval of the\
+        sweep fails, one interval further in holds} -body {
+    set gates [::munvik::mismatch::gate_values {0.40 0.60 0.005}]
+    set curves [exponential_curves $gates {0 0 0 0} 0.04]
+    lmap gate {0.4025 0.4075 0.5925 0.5975} {
+        if {[catch {::munvik::mismatch::statistics $gates $curves 5 \
+                        [density_at $gate]} rows]} {
+            regsub {ID/W \S+ A/um} $rows {ID/W D A/um}
+        } else {
+            format %.4f [dict get [lindex $rows 0] gate]
+        }
+    }
+} -result [list \
+    "the mean device at ID/W D A/um: gm/ID at |VGS| 0.4025 V needs two sweep\
+     points on either side, and the sweep runs from 0.4 to 0.6 V" \
+    0.4075 0.5925 \
+    "the mean device at ID/W D A/um: gm/ID at |VGS| 0.5975 V needs two sweep\
+     points on either side, and the sweep runs from 0.4 to 0.6 V"]
+
+test mismatch-current-at-ends {a current read at either end of the sweep holds,\
+        just past either end fails} -body {
+    set gates [::munvik::mismatch::gate_values {0.40 0.60 0.005}]
+    set curve [lindex [exponential_curves $gates {0} 0.04] 0]
+    lmap gate {0.3999 0.40 0.60 0.6001} {
+        if {[catch {::munvik::mismatch::current_at $gates $curve $gate} current]} {
+            set current
+        } else {
+            format %.4g $current
+        }
+    }
+} -result [list "|VGS| 0.3999 V lies outside the sweep, 0.4 to 0.6 V" \
+    2.203e-05 0.003269 "|VGS| 0.6001 V lies outside the sweep, 0.4 to 0.6 V"]
+
+# Sides of 1 nA exp((VGS - shift) / 40 mV) with shifts of 0.2 V cross
+# 3 uA/um, 15 uA, at 0.5846 V. Side 5 has 20 mV more and crosses at 0.6046 V,
+# past the sweep's top of 0.6 V, where it carries 1.336e-05 A. With 10 mV
+# more it crosses at 0.5946 V, inside the sweep.
+test mismatch-crossing-outside {a side's crossing outside the swept range\
+        fails and names the device, length and density} -setup {
+    save_settings
+    set ::munvik::mismatch::pairs 4
+} -body {
+    set sweep {0.35 0.60 0.005}
+    set gates [::munvik::mismatch::gate_values $sweep]
+    set folder [file join $work outside]
+    set result {}
+    foreach extra {0.02 0.01} {
+        set shifts [lreplace [lrepeat 8 0.2] 5 5 [expr {0.2 + $extra}]]
+        write_sweep $folder $sweep [exponential_curves $gates $shifts 0.04]
+        if {[catch {::munvik::mismatch::table_rows pfet_01v8 0.15 $folder \
+                        $sweep} rows]} {
+            lappend result $rows
+        } else {
+            lappend result "[llength $rows] rows"
+        }
+    }
+    return $result
+} -cleanup {
+    restore_settings
+} -result [list "pfet_01v8 L=0.15, side 5 at ID/W 3e-6 A/um: 1.5e-05 A lies\
+    above 1.336e-05 A at the top of the sweep, |VGS| 0.6 V" "5 rows"]
+
 test mismatch-identical-sides {sides that draw no mismatch fail the deck} -setup {
     save_settings
     set ::munvik::mismatch::pairs 4
 } -body {
-    set gates [::munvik::mismatch::gate_values $::munvik::mismatch::gates]
+    set sweep $::munvik::mismatch::gates
+    set gates [::munvik::mismatch::gate_values $sweep]
     set folder [file join $work identical]
-    write_sweep $folder [exponential_curves $gates [lrepeat 8 0.3] 0.04]
-    failure_of {::munvik::mismatch::table_rows pfet_01v8 0.15 $folder}
+    write_sweep $folder $sweep [exponential_curves $gates [lrepeat 8 0.3] 0.04]
+    failure_of {::munvik::mismatch::table_rows pfet_01v8 0.15 $folder $sweep}
 } -cleanup {
     restore_settings
 } -result "pfet_01v8 L=0.15 at ID/W 3e-8 A/um: sigma_id is 0.0, so the\
@@ -385,11 +470,12 @@ test mismatch-correlated-sides {sides that correlate fail the deck} -setup {
     save_settings
     set ::munvik::mismatch::pairs 4
 } -body {
-    set gates [::munvik::mismatch::gate_values $::munvik::mismatch::gates]
+    set sweep $::munvik::mismatch::gates
+    set gates [::munvik::mismatch::gate_values $sweep]
     set folder [file join $work correlated]
     set shifts {0.30 0.301 0.32 0.319 0.28 0.281 0.31 0.309}
-    write_sweep $folder [exponential_curves $gates $shifts 0.04]
-    failure_of {::munvik::mismatch::table_rows pfet_01v8 0.15 $folder}
+    write_sweep $folder $sweep [exponential_curves $gates $shifts 0.04]
+    failure_of {::munvik::mismatch::table_rows pfet_01v8 0.15 $folder $sweep}
 } -cleanup {
     restore_settings
 } -result "pfet_01v8 L=0.15 at ID/W 3e-8 A/um: the two sides of the pairs\
@@ -444,8 +530,11 @@ test mismatch-sweep-garbled {a sweep file with a value missing, a non-number or\
 #  Decks
 # ------------------------------------------------------------------------------
 
+# The tt_27 table gives pfet_01v8 at 0.15 um 0.03 uA/um at 0.4705 V and
+# 3 uA/um at 0.7893 V, so the sweep runs from 0.4205 V down to the grid's
+# 0.42 V and from 0.8393 V up to 0.84 V.
 test mismatch-deck {a table deck holds 400 pairs of separate one-finger\
-        instances on tt_mm} -body {
+        instances on tt_mm, swept over the gate range of the densities} -body {
     set text [::munvik::mismatch::table_deck pfet_01v8 0.15]
     set lines [split $text \n]
     set parameters [join [lmap {key value} $::munvik::tables::finger {
@@ -465,11 +554,42 @@ test mismatch-deck {a table deck holds 400 pairs of separate one-finger\
         [::munvik::ngspice::single_thread $text]
 } -result [list 800 800 0 [list "g 0 0 sky130_fd_pr__pfet_01v8\
     [join [lmap {key value} $::munvik::tables::finger {string cat $key = $value}]]\
-    l=0.15"] 1 {.temp 27} {Vd d 0 -0.9} {dc vg -0.0 -1.8 -0.005} 1]
+    l=0.15"] 1 {.temp 27} {Vd d 0 -0.9} {dc vg -0.42 -0.84 -0.005} 1]
+
+# Every deck of the build starts and ends on the 5 mV grid, at or past the
+# margin around the reference table's gate voltages, and within one step of
+# it or at the grid's end.
+test mismatch-gate-range {every gate range covers the densities with the\
+        margin and lies on the grid} -body {
+    set grid [::munvik::mismatch::gate_values $::munvik::mismatch::gates]
+    set margin $::munvik::mismatch::margin
+    set problems {}
+    foreach device $::munvik::tables::devices {
+        foreach length $::munvik::tables::lengths {
+            lassign [::munvik::mismatch::gate_range $device $length] start stop step
+            set wanted [lmap density $::munvik::mismatch::densities {
+                dict get [::munvik::lookup::at_current $device $length tt_27 \
+                              $density 0.9 0] vgs
+            }]
+            set low  [expr {[tcl::mathfunc::min {*}$wanted] - $margin}]
+            set high [expr {[tcl::mathfunc::max {*}$wanted] + $margin}]
+            if {$start ni $grid || $stop ni $grid || $step != 0.005} {
+                lappend problems "$device $length: $start $stop $step is off the grid"
+            }
+            if {$start > $low || ($start < $low - 0.005 && $start != 0.0)} {
+                lappend problems "$device $length: start $start for $low"
+            }
+            if {$stop < $high || ($stop > $high + 0.005 && $stop != 1.8)} {
+                lappend problems "$device $length: stop $stop for $high"
+            }
+        }
+    }
+    return $problems
+} -result {}
 
 test mismatch-runs-seed {every table deck runs with the table's seed} -setup {
     save_settings
-    use [file join $work no_tables]
+    use [reference_only no_tables]
 } -body {
     set runs [dict get [::munvik::mismatch::runs] runs]
     list [llength $runs] [lsort -unique [lmap run $runs {dict get $run seed}]] \
@@ -494,7 +614,8 @@ proc fresh_rows {} {
     ::munvik::ngspice::run [dict create name rerun folder $folder \
         text [::munvik::mismatch::table_deck pfet_01v8 0.15] files sweep.txt \
         seed $::munvik::mismatch::seed]
-    set fresh [::munvik::mismatch::table_rows pfet_01v8 0.15 $folder]
+    set fresh [::munvik::mismatch::table_rows pfet_01v8 0.15 $folder \
+                   [::munvik::mismatch::gate_range pfet_01v8 0.15]]
 }
 
 test mismatch-rerun {a deck run again with the table's seed gives the built\
@@ -665,12 +786,12 @@ test mismatch-header {a built table names its device, corner, seed and ngspice} 
 # ------------------------------------------------------------------------------
 #  Complete decks
 # ------------------------------------------------------------------------------
-# A copy of the built pfet table and its run folders stands in for the build.
+# A copy of the built pfet table and its run folders, beside links to the
+# built tt_27 tables, stands in for the build.
 
 proc copy_build {name} {
-    set folder [file join $::work $name]
-    file delete -force $folder
-    file mkdir [file join $folder pfet_01v8] [file join $folder runs]
+    set folder [reference_only $name]
+    file mkdir [file join $folder runs]
     file copy [file join $::built pfet_01v8 mismatch.tsv] \
         [file join $folder pfet_01v8]
     foreach run [glob -directory [file join $::built runs] mismatch_pfet_01v8_*] {

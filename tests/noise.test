@@ -95,39 +95,42 @@ proc finger_index {length density} {
 }
 
 # Output files of a noise deck as ngspice writes them, with every finger at
-# its density times SCALE, a gm/ID of 20 and a density of 30 nV/rtHz. The
-# changes dict replaces the current scale or the spectrum text of single
-# fingers by index.
+# its density times SCALE, a gm/ID of 19, 20 and 21 at -40, 27 and 125 C and
+# a density of 30 nV/rtHz. The changes dict replaces the current scale or
+# the spectrum text of single fingers by index, at every temperature.
 proc write_output {folder device {changes {}}} {
     file delete -force $folder
     file mkdir $folder
     set width [dict get $::munvik::tables::finger w]
-    set sign [::munvik::noise::sign $device]
-    set names {d}
-    set values [list [expr {$sign * 0.9}]]
-    foreach finger [::munvik::noise::fingers] index [lsearch -all [::munvik::noise::fingers] *] {
-        lassign $finger length density
-        set scale 1.0
-        if {[dict exists $changes scale $index]} {
-            set scale [dict get $changes scale $index]
-        }
-        set current [expr {$density * $width * $scale}]
-        lappend names "i(vsense$index)" [::munvik::noise::vector $device $index]
-        lappend values [expr {$sign * $current}] [expr {20.0 * $current}]
+    set sign [::munvik::fingers::sign $device noise]
+    foreach temperature $::munvik::tables::temperatures gm_id {19.0 20.0 21.0} {
+        set names {d}
+        set values [list [expr {$sign * 0.9}]]
+        foreach finger [::munvik::noise::fingers] index [lsearch -all [::munvik::noise::fingers] *] {
+            lassign $finger length density
+            set scale 1.0
+            if {[dict exists $changes scale $index]} {
+                set scale [dict get $changes scale $index]
+            }
+            set current [expr {$density * $width * $scale}]
+            lappend names "i(vsense$index)" [::munvik::noise::vector $device $index]
+            lappend values [expr {$sign * $current}] [expr {$gm_id * $current}]
 
-        set spectrum " frequency       inoise_spectrum\n\
-                      9.00000000e+05  3.10000000e-08\n\
-                      1.00000000e+06  3.00000000e-08\n\
-                      1.10000000e+06  2.90000000e-08\n"
-        if {[dict exists $changes spectrum $index]} {
-            set spectrum [dict get $changes spectrum $index]
+            set spectrum " frequency       inoise_spectrum\n\
+                          9.00000000e+05  3.10000000e-08\n\
+                          1.00000000e+06  3.00000000e-08\n\
+                          1.10000000e+06  2.90000000e-08\n"
+            if {[dict exists $changes spectrum $index]} {
+                set spectrum [dict get $changes spectrum $index]
+            }
+            if {$spectrum ne "none"} {
+                write_text [file join $folder [::munvik::noise::spectrum_file \
+                                                   $temperature $index]] $spectrum
+            }
         }
-        if {$spectrum ne "none"} {
-            write_text [file join $folder [::munvik::noise::spectrum_file $index]] \
-                $spectrum
-        }
+        write_text [file join $folder [::munvik::noise::op_file $temperature]] \
+            "[join $names]\n[join $values]\n"
     }
-    write_text [file join $folder op.txt] "[join $names]\n[join $values]\n"
 }
 
 # ------------------------------------------------------------------------------
@@ -322,19 +325,27 @@ test noise-fingers-garbled {fingers that are not a positive whole number fail}\
 #  Decks and their output
 # ------------------------------------------------------------------------------
 
+# The lines from the option line of 125 C to the next operating point set
+# the gate of every finger.
 test noise-deck {a deck holds every finger at the gate voltage of its density,\
-        each with a noise analysis of its own} -body {
-    set text [::munvik::noise::deck pfet_01v8 ff_125]
+        each with a noise analysis of its own at each temperature} -body {
+    set text [::munvik::noise::deck pfet_01v8 ff]
     set lines [split $text \n]
     set index [finger_index 0.5 1e-6]
     set row [::munvik::lookup::at_current pfet_01v8 0.5 ff_125 1e-6 0.9 0]
     set gate [format %.6f [expr {-[dict get $row vgs]}]]
-    list [lindex $lines 0] [lindex $lines 2] \
+    set first [lsearch -exact $lines "option temp=125"]
+    set last [lsearch -exact -start $first $lines op]
+    set block [lrange $lines $first $last]
+    list [lindex $lines 0] [regexp -line {^\.temp} $text] \
         [llength [lsearch -all -regexp $lines {^noise v\(o\d+\) vg\d+ lin 3 0.9meg 1.1meg$}]] \
-        [expr {"Vg$index g$index 0 dc $gate ac 1" in $lines}] \
+        [llength [lsearch -all -regexp $block {^alter vg\d+ dc = }]] \
+        [expr {"alter vg$index dc = $gate" in $block}] \
+        [lindex $lines $last+1 1] \
         [expr {"Vd d 0 -0.9" in $lines}] \
         [llength [lsearch -all -glob $lines "Xf* l=0.5"]]
-} -result {{* pfet_01v8 gate noise at ff, 125 C, VDS 0.9 V} {.temp 125} 45 1 1 5}
+} -result {{* pfet_01v8 gate noise at ff, -40, 27, 125 C, VDS 0.9 V} 0 135 45 1\
+    op_125.txt 1 5}
 
 test noise-rows {the rows take gm/ID from the operating point and the density at\
         1 MHz} -body {
@@ -344,6 +355,40 @@ test noise-rows {the rows take gm/ID from the operating point and the density at
     set rows [::munvik::noise::table_rows nfet_01v8 tt_27 $folder]
     list [llength $rows] [::munvik::noise::row_line [lindex $rows $index]]
 } -result [list 45 "tt_27\t1.0\t3e-07\t20\t3e-08"]
+
+# The deck texts of every process are stand-ins, so that no tables are
+# needed to form them, and the other processes have no rows, so the table is
+# not assembled. The rows of the run folder hold the corners in order, each
+# with the gm/ID of its own output files.
+test noise-rows-temperatures {a deck that holds three temperatures writes each\
+        temperature's rows} -setup {
+    use [file join $work temperatures]
+    file delete -force $::munvik::tables::folder
+    foreach process $::munvik::tables::processes {
+        dict set ::munvik::noise::texts [list nfet_01v8 $process] "* stand-in deck\n"
+    }
+} -body {
+    set folder [::munvik::noise::run_folder nfet_01v8 tt]
+    write_output $folder nfet_01v8
+    set assembled [::munvik::noise::finish nfet_01v8 tt $folder]
+    set lines [split [string trim [read_text [file join $folder rows.tsv]]] \n]
+    set groups {}
+    foreach line $lines {
+        lassign [split $line \t] corner - - gm_id
+        if {![llength $groups] || [lindex $groups end 0] ne $corner} {
+            lappend groups [list $corner $gm_id 0]
+        }
+        lset groups end 2 [expr {[lindex $groups end 2] + 1}]
+    }
+    list $assembled $groups [glob -nocomplain -directory $folder -tails *.txt] \
+        [read_text [file join $folder tables.cir]]
+} -cleanup {
+    foreach process $::munvik::tables::processes {
+        dict unset ::munvik::noise::texts [list nfet_01v8 $process]
+    }
+    use $built
+} -result [list 0 {{tt_m40 19 45} {tt_27 20 45} {tt_125 21 45}} {} \
+    "* stand-in deck\n"]
 
 test noise-rows-current {a finger whose current misses its density by more than\
         10 % fails the deck} -body {
@@ -361,8 +406,8 @@ test noise-spectrum-frequency {a spectrum whose middle point is not at 1 MHz\
     write_output $folder pfet_01v8 [dict create spectrum [dict create $index \
         " frequency inoise_spectrum\n 9e5 3.1e-8\n 1.05e6 3e-8\n 1.1e6 2.9e-8\n"]]
     failure_of {::munvik::noise::table_rows pfet_01v8 tt_27 $folder}
-} -result "output file [file join $work output noise0.txt] row 2 lies at 1.05e6\
-    Hz, not at 1e6 Hz"
+} -result "output file [file join $work output noise_27_0.txt] row 2 lies at\
+    1.05e6 Hz, not at 1e6 Hz"
 
 test noise-spectrum-missing {a spectrum file not written, short or holding no\
         density fails} -body {
@@ -376,19 +421,19 @@ test noise-spectrum-missing {a spectrum file not written, short or holding no\
     }
     return $results
 } -result [list \
-    "output file [file join $work output noise7.txt] cannot be read" \
-    "output file [file join $work output noise7.txt] holds 1 rows, not 3" \
-    "output file [file join $work output noise7.txt] gives a density of 0 V/rtHz" \
-    "output file [file join $work output noise7.txt] row 2 holds 'nan', not a number"]
+    "output file [file join $work output noise_27_7.txt] cannot be read" \
+    "output file [file join $work output noise_27_7.txt] holds 1 rows, not 3" \
+    "output file [file join $work output noise_27_7.txt] gives a density of 0 V/rtHz" \
+    "output file [file join $work output noise_27_7.txt] row 2 holds 'nan', not a number"]
 
 test noise-op-garbled {an operating point file with a value missing fails} -body {
     set folder [file join $work output]
     write_output $folder nfet_01v8
-    set lines [split [string trim [read_text [file join $folder op.txt]]] \n]
-    write_text [file join $folder op.txt] \
+    set lines [split [string trim [read_text [file join $folder op_27.txt]]] \n]
+    write_text [file join $folder op_27.txt] \
         "[lindex $lines 0]\n[lrange [lindex $lines 1] 0 end-1]\n"
     failure_of {::munvik::noise::table_rows nfet_01v8 tt_27 $folder}
-} -result "output file [file join $work output op.txt] holds 90 values, not 91"
+} -result "output file [file join $work output op_27.txt] holds 90 values, not 91"
 
 # ------------------------------------------------------------------------------
 #  Built tables
@@ -431,16 +476,16 @@ test noise-built-complete {every deck of the built tables counts as complete,\
         and a changed deck does not} -body {
     set incomplete {}
     foreach device $::munvik::tables::devices {
-        foreach corner [::munvik::tables::corners] {
-            set text [::munvik::noise::deck $device $corner]
+        foreach process $::munvik::tables::processes {
+            set text [::munvik::noise::deck $device $process]
             ::munvik::lookup::forget
-            if {![::munvik::noise::complete $device $corner $text]} {
-                lappend incomplete "$device $corner"
+            if {![::munvik::noise::complete $device $process $text]} {
+                lappend incomplete "$device $process"
             }
         }
     }
-    set text [::munvik::noise::deck nfet_01v8 tt_27]
-    list $incomplete [::munvik::noise::complete nfet_01v8 tt_27 "$text* changed\n"]
+    set text [::munvik::noise::deck nfet_01v8 tt]
+    list $incomplete [::munvik::noise::complete nfet_01v8 tt "$text* changed\n"]
 } -result {{} 0}
 
 test noise-built-gm-id {gm/ID of the built tables agrees with the\
@@ -476,10 +521,12 @@ proc finger_parts {device corner indices} {
     if {[info exists parts_cache] && [dict exists $parts_cache $key]} {
         return [dict get $parts_cache $key]
     }
-    set text [::munvik::noise::deck $device $corner]
+    set process [lindex [::munvik::tables::corner_parts $corner] 0]
+    set text [::munvik::noise::deck $device $process]
     set head [lrange [split $text \n] 0 [lsearch [split $text \n] .control]]
     set lines [concat $head [list "set num_threads=1" "set wr_singlescale" \
-                                 "set wr_vecnames"]]
+                                 "set wr_vecnames"] \
+                   [::munvik::noise::bias_lines $device $corner]]
     set files {}
     foreach index $indices {
         set source "onoise.m.xf$index.msky130_fd_pr__$device"

@@ -155,6 +155,23 @@ foreach name {rising_first falling_first} {
     } -result {}
 }
 
+# Edges that are fast and then slow, both with a largest slope of 100 V/us:
+#   rising, 0.6 -> 0.8 V in 2 ns and 0.8 -> 1.0 V in 18 ns. 20% (0.68 V) is
+#   passed 0.8 ns into the edge and 80% (0.92 V) 12.8 ns into it, so 0.24 V
+#   in 12 ns, 20 V/us. It passes 0.9998 V 0.018 ns before its end, so it
+#   settles 21.982 ns after the shift's edge.
+#   falling, 1.0 -> 0.8 V in 2 ns and 0.8 -> 0.6 V in 6 ns. 20% is passed at
+#   0.8 ns and 80% at 5.6 ns, so 0.24 V in 4.8 ns, 50 V/us. It passes
+#   0.6002 V 0.006 ns before its end, so it settles 9.994 ns after the edge.
+
+foreach name {two_rate_rising_first two_rate_falling_first} {
+    test step-$name "the $name waveforms give 20 and 50 V/us from 20% to 80%, 21.982 and 9.994 ns, rising edge first" -body {
+        set figures [case_figures $name]
+        concat [misses slew_vus [dict get $figures slew_vus] {20 50} 0.05] \
+            [misses settle_ns [dict get $figures settle_ns] {21.982 9.994} 0.01]
+    } -result {}
+}
+
 # ------------------------------------------------------------------------------
 #  Failed measurements
 # ------------------------------------------------------------------------------

@@ -218,11 +218,10 @@ test tables-header {a table names its columns and its device} -body {
 test tables-complete {every deck of the built set counts as complete} -body {
     set incomplete {}
     foreach device $::munvik::tables::devices {
-        foreach corner [::munvik::tables::corners] {
-            set text [::munvik::tables::deck_text $device \
-                          {*}[::munvik::tables::corner_parts $corner]]
-            if {![::munvik::tables::complete $device $corner $text]} {
-                lappend incomplete "$device $corner"
+        foreach process $::munvik::tables::processes {
+            set text [::munvik::tables::deck_text $device $process]
+            if {![::munvik::tables::complete $device $process $text]} {
+                lappend incomplete "$device $process"
             }
         }
     }
@@ -230,17 +229,124 @@ test tables-complete {every deck of the built set counts as complete} -body {
 } -result {}
 
 test tables-changed-deck {a deck that differs from its stamp is not complete} -body {
-    set text [::munvik::tables::deck_text nfet_01v8 tt 27]
-    list [::munvik::tables::complete nfet_01v8 tt_27 $text] \
-        [::munvik::tables::complete nfet_01v8 tt_27 "$text* changed\n"]
+    set text [::munvik::tables::deck_text nfet_01v8 tt]
+    list [::munvik::tables::complete nfet_01v8 tt $text] \
+        [::munvik::tables::complete nfet_01v8 tt "$text* changed\n"]
 } -result {1 0}
 
 test tables-second-build {a second build runs no deck, tables, mismatch nor\
         noise} -body {
     exec [info nameofexecutable] [file join $root bin munvik] tables
-} -match glob -result {tables: 30 of 30 decks complete, 0 to run on * workers
+} -match glob -result {tables: 10 of 10 decks complete, 0 to run on * workers
 mismatch: 18 of 18 decks complete, 0 to run
-noise: 30 of 30 decks complete, 0 to run}
+noise: 10 of 10 decks complete, 0 to run}
+
+# ------------------------------------------------------------------------------
+#  Temperatures of one deck
+# ------------------------------------------------------------------------------
+
+# Temperature set before each sweep file of a deck, and the count of files
+# written at each temperature
+test tables-deck-temperatures {a deck sets each temperature before the sweeps\
+        whose files carry its name} -body {
+    set text [::munvik::tables::deck_text pfet_01v8 ff]
+    set current ""
+    set counts [dict create]
+    set wrong {}
+    foreach line [split $text \n] {
+        if {[regexp {^option temp=(\S+)$} $line -> current]} {
+            dict set counts $current 0
+        } elseif {[regexp {^wrdata sweep_(m?)(\d+)_} $line -> minus value]} {
+            if {"[expr {$minus eq "m" ? "-" : ""}]$value" ne $current} {
+                lappend wrong $line
+            } else {
+                dict incr counts $current
+            }
+        }
+    }
+    list $counts [llength $wrong] [regexp -line {^\.temp} $text]
+} -result {{-40 36 27 36 125 36} 0 0}
+
+# Sweep files of a small grid as one deck of tt writes them, with the
+# current of each temperature and length its own: 1 uA times the
+# temperature's place plus ten times the length's place, so that every
+# table's ID/W tells which files it was read from.
+proc sweep_files {folder} {
+    file delete -force $folder
+    file mkdir $folder
+    set gates  [::munvik::tables::axis vgs]
+    set drains [::munvik::tables::axis vds]
+    foreach temperature $::munvik::tables::temperatures place {1 2 3} {
+        foreach length $::munvik::tables::lengths index {0 1} {
+            set current [expr {-1e-6 * ($place + 10 * $index)}]
+            foreach bias [::munvik::tables::axis vsb] vsb_index {0 1} {
+                set lines [list "v-sweep [lrepeat 10 value]"]
+                foreach drain $drains {
+                    foreach gate $gates {
+                        lappend lines "$gate $current 1e-4 1e-6 2e-5 4e-15\
+                                       -1e-15 3e-15 1e-15 1e-15 2e-15"
+                    }
+                }
+                set path [file join $folder [::munvik::tables::sweep_file \
+                              $temperature $index $vsb_index]]
+                set channel [open $path w]
+                puts $channel [join $lines \n]
+                close $channel
+            }
+        }
+    }
+}
+
+proc save_grid {} {
+    set ::saved_grid {}
+    foreach name {folder lengths vgs vds vsb} {
+        lappend ::saved_grid $name [set ::munvik::tables::$name]
+    }
+}
+
+proc restore_grid {} {
+    foreach {name value} $::saved_grid {
+        set ::munvik::tables::$name $value
+    }
+}
+
+# ID/W of the first row, the table's temperature and the count of sweep
+# files left, for every corner of tt and both lengths
+test tables-run-temperatures {a deck that holds three temperatures writes each\
+        temperature's tables} -setup {
+    save_grid
+    set ::munvik::tables::folder [file join $work temperatures]
+    set ::munvik::tables::lengths {0.15 0.5}
+    set ::munvik::tables::vgs {0.0 0.05 0.025}
+    set ::munvik::tables::vds {0.05 0.1 0.05}
+    set ::munvik::tables::vsb {0.0 0.2}
+    file delete -force $::munvik::tables::folder
+} -body {
+    set folder [::munvik::tables::run_folder nfet_01v8 tt]
+    sweep_files $folder
+    ::munvik::tables::finish nfet_01v8 tt
+    set result {}
+    foreach corner {tt_m40 tt_27 tt_125} {
+        foreach length $::munvik::tables::lengths {
+            set channel [open [::munvik::tables::path nfet_01v8 $length $corner] r]
+            gets $channel
+            set info [string range [gets $channel] 2 end]
+            set row [split [gets $channel] \t]
+            close $channel
+            lappend result "$corner L$length [dict get $info temperature]\
+                            [lindex $row 3]"
+        }
+    }
+    set text [::munvik::tables::deck_text nfet_01v8 tt]
+    lappend result [llength [glob -nocomplain -directory $folder sweep_*]] \
+        [::munvik::tables::complete nfet_01v8 tt $text]
+    file delete [::munvik::tables::path nfet_01v8 0.5 tt_125]
+    lappend result [::munvik::tables::complete nfet_01v8 tt $text]
+} -cleanup {
+    restore_grid
+} -result {{tt_m40 L0.15 -40 2e-07} {tt_m40 L0.5 -40 2.2e-06}\
+    {tt_27 L0.15 27 4e-07} {tt_27 L0.5 27 2.4e-06} {tt_125 L0.15 125 6e-07}\
+    {tt_125 L0.5 125 2.6e-06} 0 1 0}
 
 foreach device $::munvik::tables::devices {
     test tables-$device-op "$device table row agrees with a separate .op" -body {
@@ -400,5 +506,47 @@ test tables-row-hand {a table row equals its hand calculation} -body {
                  {-1e-4 1e-3 1e-5 2e-4 4e-15 -1e-16 3e-16 1e-15 1e-15 2e-15} 5]
     lmap value $row {format %.6g $value}
 } -result {2e-05 10 100 2.65258e+10 0.2 1.2e-15 2.2e-16 4.4e-16}
+
+# ------------------------------------------------------------------------------
+#  Bench report
+# ------------------------------------------------------------------------------
+# The command runs in a child whose build, CPU clock and disk size are
+# stand-ins, so that no deck is run:
+#   decks     10 tables, 18 mismatch, 10 noise on 3 workers
+#   CPU       112.5 - 12.5 = 100.0 s
+#   points    10 x 3 x 9 x 73 x 36 x 4 = 2838240, 28382 per CPU second
+#   disk      123456789 bytes, 123.5 MB
+# The wall time is the child's own and is not compared.
+
+test tables-bench {the bench lines give the decks, CPU time, table points and\
+        disk size} -body {
+    set folder [file join $work bench]
+    set script [file join $work bench.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path $root]
+    puts $channel "package require munvik"
+    puts $channel [list set ::env(MUNVIK_JOBS) 3]
+    puts $channel [list proc ::munvik::ngspice::run_pool args \
+                       {error "the bench ran ngspice"}]
+    puts $channel [list proc ::munvik::tables::build {} \
+                       {dict create tables 10 mismatch 18 noise 10}]
+    puts $channel [list set ::cpu {12.5 112.5}]
+    puts $channel [list proc ::munvik::tables::cpu_seconds {} {
+        set ::cpu [lassign $::cpu value]
+        return $value
+    }]
+    puts $channel [list set ::folder $folder]
+    puts $channel [list proc ::munvik::tables::disk_bytes {root} {
+        if {$root ne $::folder} {
+            error "disk size of $root, not of the tables folder"
+        }
+        return 123456789
+    }]
+    puts $channel [list set argv [list tables --bench --folder $folder]]
+    puts $channel [list source [file join $root bin munvik]]
+    close $channel
+    set output [exec [info nameofexecutable] $script]
+    regsub {wall \d+\.\d s} [lrange [split $output \n] end-1 end] {wall W s}
+} -result {{bench: 10 table, 18 mismatch and 10 noise decks on 3 workers, wall W s, CPU 100.0 s} {bench: 2838240 table points, 28382 points per CPU second, 123.5 MB on disk}}
 
 cleanupTests

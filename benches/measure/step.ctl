@@ -20,14 +20,17 @@ let below_top    = shift_top - shift
 let edge_level   = 1e-6 * shift_step
 meas tran rise_at when above_bottom=$&edge_level rise=1
 meas tran fall_at when below_top=$&edge_level rise=1
-let slope = deriv(v(out))
+
+* The slew rate is the average slope from 20% to 80% of each edge, from the
+* output at the shift's edge to the mean of its last 10 ns. The largest
+* slope reads higher, because the edges never slew at a steady rate.
 
 * An edge still outside its band in the last 10 ns of its half period has
 * no settling time, and only its slew rate is printed, so that a slow OTA is
 * still judged on its slew and its settling row is left without a value.
 
 * rising edge
-unlet edge_start edge_end final_start distance slew_vus settle_ns
+unlet edge_start edge_end final_start distance progress slew_vus settle_ns
 let edge_start = rise_at
 let edge_end   = stop_time
 if fall_at gt rise_at
@@ -37,8 +40,11 @@ let final_start = edge_end - 10e-9
 meas tran rise_final avg v(out) from=$&final_start to=$&edge_end
 let distance = abs(v(out) - rise_final)
 meas tran rise_left when distance=$&half_band cross=last from=$&edge_start to=$&edge_end
-meas tran rise_slope max slope from=$&edge_start to=$&edge_end
-let slew_vus  = rise_slope / 1e6
+meas tran rise_base find v(out) at=$&edge_start
+let progress = (v(out) - rise_base) / (rise_final - rise_base)
+meas tran rise_20 when progress=0.2 rise=1 from=$&edge_start to=$&edge_end
+meas tran rise_80 when progress=0.8 rise=1 from=$&edge_start to=$&edge_end
+let slew_vus  = 0.6 * (rise_final - rise_base) / (rise_80 - rise_20) / 1e6
 let settle_ns = (rise_left - edge_start) * 1e9
 print slew_vus
 if rise_left ge final_start
@@ -48,7 +54,7 @@ else
 end
 
 * falling edge
-unlet edge_start edge_end final_start distance slew_vus settle_ns
+unlet edge_start edge_end final_start distance progress slew_vus settle_ns
 let edge_start = fall_at
 let edge_end   = stop_time
 if rise_at gt fall_at
@@ -58,8 +64,11 @@ let final_start = edge_end - 10e-9
 meas tran fall_final avg v(out) from=$&final_start to=$&edge_end
 let distance = abs(v(out) - fall_final)
 meas tran fall_left when distance=$&half_band cross=last from=$&edge_start to=$&edge_end
-meas tran fall_slope min slope from=$&edge_start to=$&edge_end
-let slew_vus  = -fall_slope / 1e6
+meas tran fall_base find v(out) at=$&edge_start
+let progress = (v(out) - fall_base) / (fall_final - fall_base)
+meas tran fall_20 when progress=0.2 rise=1 from=$&edge_start to=$&edge_end
+meas tran fall_80 when progress=0.8 rise=1 from=$&edge_start to=$&edge_end
+let slew_vus  = 0.6 * (fall_base - fall_final) / (fall_80 - fall_20) / 1e6
 let settle_ns = (fall_left - edge_start) * 1e9
 print slew_vus
 if fall_left ge final_start

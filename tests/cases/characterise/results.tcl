@@ -13,7 +13,7 @@ dict set results samples 30
 dict set results provenance {
     command  "munvik characterise --samples 30"
     hash     1a2b3c4
-    changed  1
+    changed  {benches/step.sp munvik/size.tcl}
     netlist  build/netlist/folded_cascode.spice
     digest   0123456789ab
     ngspice  ngspice-45

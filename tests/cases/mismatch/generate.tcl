@@ -3,6 +3,7 @@
 # ==============================================================================
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. support small_tables.tcl]
 
 set columns {length id_w gm_id sigma_id sigma_vgs pairs}
 set header  "# device pfet_01v8 width 5 corner tt_mm temperature 27 seed 7411\
@@ -22,60 +23,21 @@ set rows {
     2    {{1e-7 24 0.05 0.002}  {1e-6 18 0.036 0.0019} {1e-5 9 0.017 0.0018}}
 }
 
-# Table lines, each a list of fields
-proc table_lines {} {
-    global columns header rows
-    set lines [list $columns [list $header]]
-    foreach {length values} $rows {
-        foreach row $values {
-            lappend lines [list $length {*}$row 400]
-        }
-    }
-    return $lines
-}
-
-proc write_table {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    foreach fields $lines {
-        puts $channel [join $fields \t]
-    }
-    close $channel
-}
-
-# Lines with one field replaced, by line number from 1 and column name
-proc replaced {lines number column value} {
-    set position [lsearch -exact $::columns $column]
-    lset lines [expr {$number - 1}] $position $value
-    return $lines
-}
-
-set lines [table_lines]
-write_table [file join $here small pfet_01v8 mismatch.tsv] $lines
+set lines [::small_tables::lines $columns $header $rows 400]
+::small_tables::write [file join $here small pfet_01v8 mismatch.tsv] $lines
 
 # Garbled copies, one flaw each
 set garbled [file join $here garbled]
-write_table [file join $garbled missing_column.tsv] \
-    [lmap fields $lines {lreplace $fields 3 3}]
-write_table [file join $garbled extra_column.tsv] [lmap fields $lines {
-    if {[lindex $fields 0] eq "length"} {
-        linsert $fields end sigma_offset
-    } elseif {[string match #* [lindex $fields 0]]} {
+foreach {name flawed} [list \
+    missing_column   [::small_tables::missing_column $lines 3] \
+    extra_column     [::small_tables::extra_column $lines $columns sigma_offset 0.001] \
+    short_row        [::small_tables::short_row $lines 6] \
+    non_number       [::small_tables::replaced $lines $columns 8 sigma_vgs n/a] \
+    negative_sigma   [::small_tables::replaced $lines $columns 10 sigma_vgs -0.0065] \
+    zero_sigma       [::small_tables::replaced $lines $columns 11 sigma_id 0] \
+    missing_length   [lmap fields $lines {
+        if {[lindex $fields 0] eq "0.35"} continue
         set fields
-    } else {
-        linsert $fields end 0.001
-    }
-}]
-write_table [file join $garbled short_row.tsv] \
-    [lreplace $lines 6 6 [lrange [lindex $lines 6] 0 end-1]]
-write_table [file join $garbled non_number.tsv] \
-    [replaced $lines 8 sigma_vgs n/a]
-write_table [file join $garbled negative_sigma.tsv] \
-    [replaced $lines 10 sigma_vgs -0.0065]
-write_table [file join $garbled zero_sigma.tsv] \
-    [replaced $lines 11 sigma_id 0]
-write_table [file join $garbled missing_length.tsv] [lmap fields $lines {
-    if {[lindex $fields 0] eq "0.35"} continue
-    set fields
-}]
+    }]] {
+    ::small_tables::write [file join $garbled $name.tsv] $flawed
+}

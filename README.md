@@ -29,7 +29,11 @@ clone.
 with an empty HOME and prints the open items of `signoff/pending`. `make
 bench-tables` builds the whole table set from nothing in `build/bench/` and
 prints its wall and CPU time, point count and size. `make design` writes the
-sizing alone (section 6).
+sizing alone (section 6), and only when a source, the limits, the targets or
+the bench levels are newer than the sizing it wrote last. `tests/all.tcl`
+runs the test files side by side on as many workers as there are cores
+(`MUNVIK_JOBS` sets another count), the longest files first, and prints
+their lines in name order.
 
 The command line behind the Makefile is `bin/munvik`.
 
@@ -102,12 +106,14 @@ in subcircuit order. Only `input_pair` and `sink_mirror` are laid out yet.
 
 `make tables` characterises nfet_01v8 and pfet_01v8 with the kit's models
 (`libs.tech/combined/sky130.lib.spice`, the ones sign-off simulates) and the
-kit's ngspice init file beside every deck. One deck a device and corner holds
-all nine lengths as parallel fingers of `w=5 nf=1`, with the diffusion areas
-and perimeters of a finger between two shared diffusions (`ad=as=1.25`,
-`pd=ps=5.5`), so that the tables describe the drawn finger. Decks run on as
-many workers as there are cores (`MUNVIK_JOBS` sets another count), and a
-deck whose tables are complete is not run again. Every ngspice run of Munvik
+kit's ngspice init file beside every deck. One deck a device and process
+holds all nine lengths as parallel fingers of `w=5 nf=1`, with the diffusion
+areas and perimeters of a finger between two shared diffusions (`ad=as=1.25`,
+`pd=ps=5.5`), so that the tables describe the drawn finger. The deck sets the
+three temperatures in turn (`option temp`) and writes each one's sweeps,
+because every ngspice start spends about 4 s loading the kit's models. Decks
+run on as many workers as there are cores (`MUNVIK_JOBS` sets another count),
+and a deck whose tables are complete is not run again. Every ngspice run of Munvik
 gets an init file in its own folder (the kit's, or one holding a comment for
 a plain run), so a `.spiceinit` in HOME never reaches it.
 
@@ -225,7 +231,13 @@ point at each condition comes from the tables, with every bias branch counted
 in the supply current. Slew follows the pair's steering curve and the load
 mirror's gate node through the 0.4 V step, and the offset sums the pair's,
 the sinks' and the load mirror's gate-voltage sigma referred to the input.
-A predicted miss is printed and the design is still written.
+A predicted miss is printed and the design is still written. The slew rate
+is predicted as the step bench measures it, the average slope from 20% to 80%
+of each edge. Every pass of the sizing predicts the 30 conditions, and
+`munvik size` spreads them over worker processes (`munvik/worker.tcl`), as
+many as there are cores and at most eight, each of which reads its tables
+once. A worker's figures are those of the same procedures run in one process,
+so the written sizing does not depend on the worker count.
 
 The sizing of this change predicts the worst figures below (`make design`,
 inputs digest e61f1fec8abc, see `design/folded_cascode/sizing.md`).
@@ -236,7 +248,7 @@ inputs digest e61f1fec8abc, see `design/folded_cascode/sizing.md`).
 | gbw | min 50 MHz | 55.21 MHz | ff_125_1v62 | +10.4 % |
 | phase_margin | min 60 deg | 67.14 deg | ss_m40_1v98 | +11.9 % |
 | supply_current | max 800 uA | 695.6 uA | ff_125_1v98 | +13.0 % |
-| slew | min 30 V/us | 51.27 V/us | fs_125_1v62 | +70.9 % |
+| slew | min 30 V/us | 36.06 V/us | ff_125_1v62 | +20.2 % |
 | offset_sigma | max 3 mV | 1.633 mV | ff_125_1v62 | +45.6 % |
 | output_swing (stretch) | min 1.0 Vpp | 0.683 Vpp | fs_125_1v62 | -31.7 % |
 | input_noise (stretch) | max 20 nV/rtHz | 7.10 nV/rtHz | ff_125_1v62 | +64.5 % |
@@ -249,7 +261,9 @@ supply branch and the supply current within 5%.
 
 `make tables` also writes `build/tables/DEVICE/mismatch.tsv`, one deck a
 device and length of 400 one-finger pairs on the combined models' `tt_mm`
-section at 27 C with a fixed seed. Each row gives a length, a current density
+section at 27 C with a fixed seed. The deck sweeps the gate in 5 mV steps
+over the range that the tables give for the row densities at tt and 27 C,
+widened by 50 mV, and a crossing outside it fails the deck's rows. Each row gives a length, a current density
 from 0.03 to 3 uA/um, the gm/ID there, and the sigma of the drain-current
 difference over the mean current at equal VGS and of the gate-voltage
 difference at equal current. ngspice 45 takes the seed of a netlist's random
@@ -260,7 +274,7 @@ file, so a seeded run gets both.
 table corners, every length and the same five densities, the gate-referred
 noise density at 1 MHz of one finger at |VDS| = 0.9 V, thermal and flicker
 together, from a `.noise` run of each finger at the gate voltage that the
-tables give for its density. The sizing's input noise sums the pair's, the
+tables give for its density, one deck a device and process. The sizing's input noise sums the pair's, the
 sinks' and the load mirror's gate noise from it, referred to the input by
 each group's gm over the pair's. In these models flicker noise is still 50 to
 90% of an nfet_01v8 finger's noise power at 1 MHz, even in strong inversion.
@@ -285,8 +299,11 @@ answer. Each figure is printed as `name = number` in the unit of its row.
 | `offset` | shifted follower, one mismatch sample a run | `vos_mv`, output less input less the shift |
 | `swing` | inverting gain of one, the drive ramped at 5 mV/us in a transient | `swing_vpp`, the output range where the open-loop gain holds 50 dB |
 
-The step deck sets `reltol=1e-5` and a 20 ps largest step. The settling time
-runs from the input edge to the last time the output leaves a band of 0.1% of
+The slew rate is the average slope of each edge from 20% to 80% of the way
+from the output's level at the shift's edge to its mean over the last 10 ns of
+that half period. The largest slope reads higher, because the edges never slew
+at a steady rate. The step deck sets `reltol=1e-5` and a 20 ps largest step.
+The settling time runs from the input edge to the last time the output leaves a band of 0.1% of
 the step, centred on the output's mean over the last 10 ns of its half period.
 The swing bench ramps in a transient because a `.dc` sweep of this OTA under
 the kit's `ngbehavior=hsa` solved every point from the start with gmin
@@ -351,7 +368,7 @@ the cuts of every box in the written GDS.
 With the provisional sizes the input pair measures 73.65 by 21.25 um and the
 sink mirror 67.95 by 33.45 um (run `tclsh tests/layout.test`). Their
 RC-extracted currents, loads and ratios stand beside the schematic's in
-"Munvik design review", section 4.
+"Munvik verification", section 5.
 
 ## 9. State
 
