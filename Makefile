@@ -2,18 +2,19 @@
 #  Makefile   Build and test targets of Munvik
 # ==============================================================================
 
-SIZING  ?= design/folded_cascode/sizing.tcl
-GROUPS  := input_pair sink_mirror cascodes load_mirror tail_mirror bias
-CELLS   := $(GROUPS) folded_cascode
-PLANNED := input_pair sink_mirror
-MUNVIK  := tclsh bin/munvik
-SOURCES := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
+SIZING   ?= design/folded_cascode/sizing.tcl
+GROUPS   := input_pair sink_mirror cascodes load_mirror tail_mirror bias
+CELLS    := $(GROUPS) folded_cascode
+PLANNED  := input_pair sink_mirror
+MUNVIK   := tclsh bin/munvik
+SOURCES  := $(wildcard munvik/*.tcl munvik/*/*.tcl) bin/munvik
+TABLES   := build/tables/complete
 DESIGNED := signoff/folded_cascode.limits.toml design/folded_cascode/targets.tcl \
             benches/levels.inc
 
-VIEWS   := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym)
-NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
-LAYOUT  := $(foreach cell,$(PLANNED),build/layout/$(cell).gds)
+VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym)
+NETLIST  := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+LAYOUT   := $(foreach cell,$(PLANNED),build/layout/$(cell).gds)
 
 .PHONY: all tables bench-tables design schematic characterise layout check test signoff clean
 
@@ -23,9 +24,14 @@ LAYOUT  := $(foreach cell,$(PLANNED),build/layout/$(cell).gds)
 
 all: tables design schematic layout
 
-# Complete decks are skipped, so a second run builds nothing.
-tables:
+# Complete decks are skipped, so a second run builds nothing. Even so the
+# check reads every table to form the noise decks, which takes about 30 s,
+# so a stamp keeps it to the first run after a change of the sources.
+tables: $(TABLES)
+
+$(TABLES): $(SOURCES)
 	$(MUNVIK) tables
+	touch $@
 
 # Builds the whole table set from nothing in a folder of its own.
 bench-tables:
@@ -33,11 +39,10 @@ bench-tables:
 	$(MUNVIK) tables --folder build/bench/tables --bench
 
 # The cells are built from the committed sizing, which sign-off holds equal
-# to the one that this target writes. The tables are an order-only
-# prerequisite, because their target always runs and finds complete decks.
+# to the one that this target writes.
 design: build/views/sizing.tcl
 
-build/views/sizing.tcl build/views/sizing.md &: $(SOURCES) $(DESIGNED) | tables
+build/views/sizing.tcl build/views/sizing.md &: $(SOURCES) $(DESIGNED) $(TABLES)
 	$(MUNVIK) size --out build/views
 
 schematic: $(VIEWS) $(NETLIST)

@@ -332,7 +332,9 @@ of predicted to simulated figure before and after.
        against 9.218 nV/rtHz).
    * - Slew rate
      - 0.866 (sf, -40 C, 1.98 V)
-     - 1.085 (rising edge at ss, 27 C, 1.62 V)
+     - 1.085 (rising edge at ss, 27 C, 1.62 V) as the largest slope, and
+       0.907 (rising edge at ff, -40 C, 1.62 V) from 20% to 80% of each edge
+       (section 11)
      - Probes of the step bench found three effects that the model left out.
        A folding node swinging up lifts the sinks' gate through their
        gate-drain capacitance, the load cascodes' gate follows the mirror's
@@ -360,8 +362,10 @@ The other figures lay within 10% before and were left alone: gain 0.999,
 GBW 0.990, phase margin 0.975, supply current 1.000 and output swing 1.073.
 The tables hold only the total gate and gate-drain capacitances, so the sinks'
 gate lift comes out smaller in the slew model than on the bench, and the NMOS
-cascodes' gate, which the bench also lifts, is not followed. Every rising edge
-is predicted 2 to 9% high.
+cascodes' gate, which the bench also lifts, is not followed. As the largest
+slope, every rising edge was predicted 2 to 9% high. From 20% to 80% of each
+edge, in the report of commit 67910aa, the rising edges lie from 9.3% low to
+5.1% high and every falling edge lies 2.9 to 7.9% low.
 
 The crossings of slow and cold and of fast and hot at low supply lie on the
 grid of the 30 conditions, and "Folded-cascode OTA characterisation",
@@ -551,8 +555,8 @@ listed below.
 
 A draw of 18 mutants (seed 20261228, one mutation on each of 18 lines drawn
 from the 620 lines of munvik/characterise.tcl, munvik/noise.tcl and
-munvik/size.tcl that hold a comparison, an operator or a constant) was run against
-``tests/size.test``, ``tests/noise.test`` and ``tests/characterise.test`` in
+munvik/size.tcl that hold a comparison, an operator or a constant) was run
+against ``tests/size.test``, ``tests/noise.test`` and ``tests/characterise.test`` in
 copies of the checkout that held the tables but no netlist. The tests that run
 a bench therefore failed in every copy and are not counted. The other tests
 killed 16. The survivors are listed below.
@@ -572,3 +576,53 @@ killed 16. The survivors are listed below.
        exactly ten failed runs
      - A wrong word in a failure message
      - None needed
+
+11. Slew from 20% to 80% of each edge
+=====================================
+
+The step bench judges the slew row as the average slope from 20% to 80% of
+each edge, and the sizing's slew model predicts the same figure. The table
+below gives both measures of the step bench on the schematic netlist of commit
+67910aa, run at three conditions by ngspice outside the project's runner with
+the bench's own deck, once with the measurement lines of that commit and once
+with those of aec91a3, and the sizing's prediction of 67910aa. The settling
+times of both runs agree in every printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Condition
+     - Largest slope, rise and fall
+     - 20% to 80%, rise and fall
+     - Sizing, rise and fall
+   * - tt, 27 C, 1.8 V
+     - 57.67 and 58.93 V/us
+     - 54.22 and 47.62 V/us
+     - 54.32 and 44.45 V/us
+   * - ff, 125 C, 1.62 V
+     - 48.33 and 53.87 V/us
+     - 38.84 and 38.29 V/us
+     - 37.5 and 36.1 V/us
+   * - fs, 125 C, 1.62 V
+     - 48.88 and 54.72 V/us
+     - 39.95 and 40.41 V/us
+     - 39.9 and 39.1 V/us
+
+The sizing lies 0.2% above to 6.7% below the bench, and below it on every
+falling edge. The model's tests hold it against a hand calculation of a pair
+that limits hard, slewing at the edge's current down to an error of I / gm and
+then decaying with C / gm (``size-slew-design``, ``size-slew-order``).
+
+12. Offset budget against one deck of 100 followers
+===================================================
+
+``characterise-offset-budget`` compares the sizing's offset budget with a
+Monte Carlo of the whole OTA at tt, 27 C and 1.8 V. The 100 samples are 100
+instances of the shifted follower in one deck on the ``tt_mm`` section with
+seed 1, each with its own reference and shift source, because the kit draws
+every device instance's threshold shift on its own and the models then load
+once. The run of ``tclsh tests/characterise.test`` at commit 67910aa gave a
+sigma of 1.677 mV and a mean of -0.224 mV, against a budget of 1.599 mV
+(pair 1.367 mV, sinks 0.508 mV, load mirror 0.656 mV), 4.7% under the
+Monte Carlo and inside the test's 10%.

@@ -324,7 +324,10 @@ on the design goal (10% inside the limit), the stretch rows as measured, the
 sizing's predicted figure beside the simulated one with the worst ratio of
 each row, and the loop bench at the crossings of slow and cold and of fast and
 hot at low supply. The report names the command, the commit and the digest of
-the netlist that made it, and it is committed while its runs are not.
+the netlist that made it, and it is committed while its runs are not. Where
+the tree held uncommitted changes, its commit line names up to five of the
+changed paths and says that the figures cannot be made again from that
+commit, so the committed report is made from a clean checkout.
 
 ## 8. Layout
 
@@ -381,7 +384,7 @@ open and stands as a row of `signoff/pending`.
 | cells `cascodes`, `load_mirror`, `tail_mirror`, `bias` and `folded_cascode` | schematic and symbol, not laid out yet |
 | sizing | `munvik size` from the tables, the limits and the targets, with the whole bias network, its prediction at the 30 conditions and the block check at three; `tests/cases/provisional_sizing.tcl` stays a test input only |
 | benches | all seven, every row measured by sign-off on the schematic at the 30 conditions and the offset row with 30 samples |
-| characterisation | `make characterise` outside CI, every binding row 10% inside its limit on the schematic at every condition, and the sizer's figures within 10% of the benches |
+| characterisation | `make characterise` outside CI, every binding row 10% inside its limit on the schematic at every condition, and the sizer's figures within 10% of the benches but for the offset sigma, 11.7% under its 30 samples at sf, -40 C, 1.98 V (`design/folded_cascode/characterisation.md`, commit 67910aa) |
 | guard-ring check | `munvik check guard_rings`, with its tests |
 | planted faults | GBW equation without 2 pi, tail width cut to a quarter (failing slew and GBW), layout spacing cut, deleted guard ring around the pair, and guard rings left unstrapped |
 | tables, equations, worked examples, prediction check | built, with their tests |
@@ -397,7 +400,7 @@ pending until the whole OTA is laid out. The worst figures are given below.
 | gbw | min 50 MHz | 55.68 MHz | ff, 125 C, 1.62 V |
 | phase_margin | min 60 deg | 67.20 deg | ss, -40 C, 1.98 V |
 | supply_current | max 800 uA | 695.5 uA | ff, 125 C, 1.98 V |
-| slew | min 30 V/us | 48.33 V/us | ff, 125 C, 1.62 V |
+| slew | min 30 V/us | 38.29 V/us, falling edge | ff, 125 C, 1.62 V |
 | offset_sigma | max 3 mV | 1.778 mV (30 samples) | tt, -40 C, 1.62 V |
 | output_swing (stretch) | min 1.0 Vpp | 0.643 Vpp, missed | ff, 125 C, 1.62 V |
 | input_noise (stretch) | max 20 nV/rtHz | 12.08 nV/rtHz | ff, 125 C, 1.62 V |
@@ -408,14 +411,35 @@ pending until the whole OTA is laid out. The worst figures are given below.
 ## 10. CI time
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone. The run of commit ee47f9f adds the noise table, a 100-sample offset
-test and a GBW fault whose sizing runs the slower slew model for about 220 s.
-The run of commit 2b7c8a3 builds the characterisation and mismatch
-tables from nothing, sizes the folded cascode, draws and netlists every cell,
-runs the test suite and then sign-off whole, with every bench at the 30
-conditions on the schematic, the offset row with 30 samples and six faults.
-Its rows run on the schematic, so the time on an extracted layout is still
-to be taken.
+clone, pinned to two cores with `taskset -c 0,1`, phase by phase. The run of
+commit 67910aa builds the tables from nothing, sizes the folded cascode on two
+sizing workers, draws and netlists every cell, runs the test files two at a
+time and then sign-off whole, with every bench at the 30 conditions on the
+schematic, the offset row with 30 samples and six faults. A `make
+characterise` on six other cores of the machine ran beside it. The run of
+commit aec91a3 is the same job before the tables were built one deck a
+process, before the sizing workers and before the test files ran side by
+side. Its tables and sizing were timed apart, as `make tables` and `make
+design` on a clean clone pinned to two cores, and its other phases and whole
+job come from a clean-clone CI run on two pinned cores. The rows still run on
+the schematic, so the time on an extracted layout is still to be taken.
+
+| phase | aec91a3 | 67910aa |
+|-------|---------|---------|
+| tables (10 process decks, 18 mismatch and 10 noise decks) | 341 s, with 30 corner decks | 223 s |
+| sizing | 149 s, and again in `make test` | 77 s, once |
+| views and layouts | about 2 s | about 2 s |
+| table check and sizing again at the start of `make test` | part of the test phase | 32 s, the check alone |
+| test files | about 14 min | 414 s |
+| sign-off | about 7.5 min | about 350 s, 272 s of it the six faults |
+| whole job | 1907 s | 1102 s |
+
+The table check at the start of `make test` forms the noise decks from every
+table to find them complete. A stamp, `build/tables/complete`, now keeps it to
+the first run after a change of the sources.
+
+The earlier runs below were taken on the whole machine of 8 cores, or pinned
+to two where the table says so.
 
 | commit | cores | how | time |
 |--------|-------|-----|------|
@@ -425,6 +449,10 @@ to be taken.
 | d2102f6 | 8 | the whole machine, before the benches | 463 s |
 
 `make bench-tables` on a clean clone of commit 83c0d6b, whose table code is
-that of 681ca61, built the 30 decks on 8 workers in 170 s of wall time and
-507 s of CPU time. The set holds 2,838,240 table points, 5,600 points per CPU
-second, and takes 277 MB on disk.
+that of 681ca61, built the 30 decks of one device and corner each on 8
+workers in 170 s of wall time and 507 s of CPU time. The set holds 2,838,240
+table points, 5,600 points per CPU second, and takes 277 MB on disk. With one
+deck a device and process and the mismatch sweeps cut to the gate range they
+use, the whole table set (tables, mismatch and noise decks) took 357 s of
+CPU on 3 workers where it had taken 630 s, with 38 ngspice starts in place of
+78 and every table equal byte for byte.
