@@ -197,7 +197,8 @@ Where a row of the pending list still holds the cover open, its key is given.
      - Medium
      - Miller slew is the lesser of Itail/Cc and the output stage's current
        over CL, and the zero is gm6/(2 pi Cc).
-     - ``equations-slew-miller-*`` and ``equations-miller-zero`` by hand,
+     - ``equations-slew-miller-*`` and ``equations-miller-zero`` against
+       hand calculations,
        ``predict-miller-slew-*`` and ``predict-miller-zero`` on a simulated
        Miller OTA
    * - 17

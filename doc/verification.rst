@@ -88,9 +88,9 @@ The mismatch table was compared with a second simulation and with the kit's
 coefficient in the run ``tclsh tests/mismatch.test``. A Monte Carlo of pairs
 of 16 fingers a side (pfet_01v8, L = 0.15 um, near 0.3 uA/um) gave 2.324 mV
 and 3.557% against the table's one-finger 9.49 mV and 14.45% over 4, which are
-2.372 mV and 3.612%. The kit's ``sw_mm_vth0`` coefficient of pfet_01v8 gives
-9.563 mV by hand for the gate-voltage difference of a one-finger pair at
-L = 0.15 um, and the table gives 9.413 mV at 0.03 uA/um.
+2.372 mV and 3.612%. The kit's ``sw_mm_vth0`` coefficient of pfet_01v8,
+worked through its formula, gives 9.563 mV for the gate-voltage difference of
+a one-finger pair at L = 0.15 um, and the table gives 9.413 mV at 0.03 uA/um.
 
 Every deck of the table draws the same sequence of normal values, so the
 tables of all lengths share one sampling error and sigma runs smoothly with
