@@ -577,6 +577,38 @@ killed 16. The survivors are listed below.
      - A wrong word in a failure message
      - None needed
 
+10.6 Draw of seed 20261231
+--------------------------
+
+A draw of 14 mutants (seed 20261231, one mutation on each of 14 lines drawn
+from the 63 lines that commits 9e0a723 to f851e50 added to munvik/size.tcl,
+munvik/characterise.tcl, tests/all.tcl, benches/measure/step.ctl,
+munvik/mismatch.tcl and munvik/tables.tcl that hold a comparison, an operator
+or a constant) was run against the test files that load each, in copies of
+the checkout at f851e50. The tests killed 12. The survivors and their cover
+are listed below. A probe beside the draw found that a worker whose reply
+starts with a line that is no length hung the sizing, because the error was
+raised in the channel's handler and the wait never ended. The handler now
+catches it and the prediction fails with the message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Survivor
+     - Effect
+     - Cover now
+   * - An empty line where a message length is due taken for the end of the
+       channel
+     - A garbled reply read as a worker that ended
+     - ``size-workers-empty-length``
+   * - The driver's channels left blocking
+     - A worker freed by a short file waits for a long one to end
+     - ``driver-6.4``
+   * - (probe) A reply line that is no length
+     - The sizing hangs
+     - ``size-workers-garbled-length``
+
 11. Slew from 20% to 80% of each edge
 =====================================
 

@@ -1372,10 +1372,16 @@ proc ::munvik::size::stop_workers {} {
     set workers {}
 }
 
+# A garbled reply is caught here, because an error in a channel handler
+# would never end the wait in spread
 proc ::munvik::size::heard {channel} {
     variable replied
     fileevent $channel readable {}
-    set replied [list $channel [receive $channel]]
+    if {[catch {receive $channel} message]} {
+        set replied [list $channel fault $message]
+    } else {
+        set replied [list $channel reply $message]
+    }
 }
 
 # Runs prediction on every request and returns the results in order. A
@@ -1398,20 +1404,27 @@ proc ::munvik::size::spread {names requests} {
             fileevent $channel readable [list [namespace current]::heard $channel]
         }
         vwait [namespace current]::replied
-        lassign $replied channel message
+        lassign $replied channel kind message
         set index [dict get $busy $channel]
+        set name  [dict get [lindex $names $index] name]
         dict unset busy $channel
-        if {![llength $message]} {
-            set workers [lsearch -all -inline -not -exact $workers $channel]
-            catch {close $channel}
-            dict set answers $index [list error "a sizing worker ended while\
-                predicting [dict get [lindex $names $index] name]"]
-            if {![llength $workers] && [llength $waiting]} {
-                error "every sizing worker has ended"
-            }
+        if {$kind eq "reply" && [llength $message]} {
+            dict set answers $index [lindex $message 0]
             continue
         }
-        dict set answers $index [lindex $message 0]
+
+        # Ended or garbled, so the worker is dropped
+        set workers [lsearch -all -inline -not -exact $workers $channel]
+        catch {close $channel}
+        if {$kind eq "fault"} {
+            dict set answers $index [list error "$message, while predicting $name"]
+        } else {
+            dict set answers $index [list error "a sizing worker ended while\
+                predicting $name"]
+        }
+        if {![llength $workers] && [llength $waiting]} {
+            error "every sizing worker has ended, the last while predicting $name"
+        }
     }
     set results {}
     foreach index [lsearch -all $requests *] {

@@ -255,4 +255,12 @@ test driver-6.3 {a worker count that is not a positive whole number stops the dr
     }
 } -result {{2 1} {2 1}}
 
+# refill_first.case waits for refill_third.case, which can start only on the
+# worker that refill_second.case frees while refill_first.case still runs.
+test driver-6.4 {a worker freed by a short file takes the next file while a long one still runs} -setup {
+    file delete [file join [file dirname $here] build tests refill_third started]
+} -body {
+    verdict [drive_with 2 refill]
+} -result {0 {0 listed misses} {3 passed, 0 failed}}
+
 cleanupTests
