@@ -412,27 +412,35 @@ pending until the whole OTA is laid out. The worst figures are given below.
 
 The table below gives the time of `HOME=$(mktemp -d) bash .ci/run` on a clean
 clone, pinned to two cores with `taskset -c 0,1`, phase by phase. The run of
-commit 67910aa builds the tables from nothing, sizes the folded cascode on two
+commit 624d971 builds the tables from nothing, sizes the folded cascode on two
 sizing workers, draws and netlists every cell, runs the test files two at a
 time and then sign-off whole, with every bench at the 30 conditions on the
-schematic, the offset row with 30 samples and six faults. A `make
-characterise` on six other cores of the machine ran beside it. The run of
-commit aec91a3 is the same job before the tables were built one deck a
-process, before the sizing workers and before the test files ran side by
-side. Its tables and sizing were timed apart, as `make tables` and `make
-design` on a clean clone pinned to two cores, and its other phases and whole
-job come from a clean-clone CI run on two pinned cores. The rows still run on
-the schematic, so the time on an extracted layout is still to be taken.
+schematic, the offset row with 30 samples and six faults, on an otherwise idle
+machine. The run of commit 67910aa had a `make characterise` on six other
+cores beside it. The run of commit aec91a3 is the same job before the tables
+were built one deck a process, before the sizing workers and before the test
+files ran side by side. Its tables and sizing were timed apart, as `make
+tables` and `make design` on a clean clone pinned to two cores, and its other
+phases and whole job come from a clean-clone CI run on two pinned cores. The
+rows still run on the schematic, so the time on an extracted layout is still
+to be taken.
 
-| phase | aec91a3 | 67910aa |
-|-------|---------|---------|
-| tables (10 process decks, 18 mismatch and 10 noise decks) | 341 s, with 30 corner decks | 223 s |
-| sizing | 149 s, and again in `make test` | 77 s, once |
-| views and layouts | about 2 s | about 2 s |
-| table check and sizing again at the start of `make test` | part of the test phase | 32 s, the check alone |
-| test files | about 14 min | 414 s |
-| sign-off | about 7.5 min | about 350 s, 272 s of it the six faults |
-| whole job | 1907 s | 1102 s |
+| phase | aec91a3 | 67910aa | 624d971 |
+|-------|---------|---------|---------|
+| tables (10 process decks, 18 mismatch and 10 noise decks) | 341 s, with 30 corner decks | 223 s | 252 s |
+| sizing | 149 s, and again in `make test` | 77 s, once | 86 s, once |
+| views and layouts | about 2 s | about 2 s | about 2 s |
+| table check and sizing again at the start of `make test` | part of the test phase | 32 s, the check alone | none |
+| test files | about 14 min | 414 s | 428 s |
+| sign-off | about 7.5 min | about 350 s, 272 s of it the six faults | about 424 s, 321 s of it the six faults |
+| whole job | 1907 s | 1102 s | 1192 s |
+
+The same job varies from run to run on this host. Runs of commits 14d0618 and
+158f76c, on an otherwise idle machine as well, took 405 and 402 s to build
+and 512 and 433 s for the test files, and a timing of each test file during
+the first of them gave 1.6 to 1.8 times the CPU time of the same files an hour
+before. Commit 158f76c cut the size command's test to the eight conditions of
+the small limits.
 
 The table check at the start of `make test` forms the noise decks from every
 table to find them complete. A stamp, `build/tables/complete`, now keeps it to
