@@ -33,10 +33,14 @@ proc ::munvik::fingers::parameters {} {
     }]
 }
 
-# Title, model library and temperature
-proc ::munvik::fingers::opening {title process temperature} {
-    list $title ".lib \"[::munvik::tables::library]\" $process" \
-        ".temp $temperature" ""
+# Title, model library and the temperature, which a deck of several
+# temperatures leaves out and sets in its control lines
+proc ::munvik::fingers::opening {title process {temperature ""}} {
+    set lines [list $title ".lib \"[::munvik::tables::library]\" $process"]
+    if {$temperature ne ""} {
+        lappend lines ".temp $temperature"
+    }
+    lappend lines ""
 }
 
 proc ::munvik::fingers::control {} {

@@ -98,9 +98,8 @@ proc ::munvik::noise::deck {device process} {
     set sign [::munvik::fingers::sign $device noise]
     set temperatures $::munvik::tables::temperatures
     set parameters [::munvik::fingers::parameters]
-    set lines [list "* $device gate noise at $process, [join $temperatures {, }]\
-                     C, VDS $vds V" \
-                   ".lib \"[::munvik::tables::library]\" $process" ""]
+    set lines [::munvik::fingers::opening "* $device gate noise at $process,\
+        [join $temperatures {, }] C, VDS $vds V" $process]
 
     set saved {}
     foreach finger [fingers] index [lsearch -all [fingers] *] {
