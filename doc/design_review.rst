@@ -16,7 +16,9 @@ also the built tables and the sized design), and who worked concrete cases at
 the worst corners by reading, hand calculation and ngspice runs of their own.
 Findings 1 to 29, 13a and 42 to 48 are those of "Design review of the Munvik
 plan" and keep its numbers. Findings 30 to 41 are the project's own, from a
-mutation draw on its code ("Munvik verification", section 10).
+mutation draw on its code ("Munvik verification", section 10). Finding 49 is
+the project's own too, from loop-bench runs outside CI on the schematic of
+commit ade23ce.
 
 2. Findings
 ===========
@@ -464,3 +466,10 @@ Where a row of the pending list still holds the cover open, its key is given.
        hold its limit at three sigma.
      - Not built yet. The binding rows it concerns stay on the pending list
        until the whole OTA is laid out (``folded_cascode:spec:*``)
+   * - 49
+     - Unstated drive, load and input level: 2 kohm at ``inp`` or 2.5 pF on
+       ``out`` miss the phase margin, a cold follower at 0.90 V and 1.62 V
+       the gain.
+     - Medium
+     - Stated in "Munvik", sections 6 and 7.
+     - None (``munvik:datasheet:*``)

@@ -201,6 +201,11 @@ from `benches/levels.inc`, which every bench includes.
 | `iref` | 10 uA into `ibias` |
 | `cload` | 5 pF |
 
+Every row is measured with both inputs at `vin_cm`. The input common-mode
+range is not characterised: at 1.62 V and -40 C it tops out below the 0.90 V
+output level in most processes, so a follower with its output tied to `inn`
+at that level lies outside it and misses the gain row.
+
 The block holds the core and a bias network fed only from the 10 uA
 reference. Every branch of the network is forced by the reference, so the
 block has no state without current, and it holds no resistor and no ideal
@@ -299,6 +304,13 @@ answer. Each figure is printed as `name = number` in the unit of its row.
 | `offset` | shifted follower, one mismatch sample a run | `vos_mv`, output less input less the shift |
 | `swing` | inverting gain of one, the drive ramped at 5 mV/us in a transient | `swing_vpp`, the output range where the open-loop gain holds 50 dB |
 
+In every bench `inp` is driven from an ideal source and `inn` from `out`
+through ideal sources, so neither input sees a source resistance. The phase
+margin holds only with `inp` driven from a low impedance up to the unity-gain
+frequency, because the tail follows `inn` and drives `inp` through the pair's
+gate capacitance. It holds only with at least the 5 pF load on `out`, and the
+GBW only with no more than it.
+
 The slew rate is the average slope of each edge from 20% to 80% of the way
 from the output's level at the shift's edge to its mean over the last 10 ns of
 that half period. The largest slope reads higher, because the edges never slew
@@ -390,7 +402,8 @@ open and stands as a row of `signoff/pending`.
 | tables, equations, worked examples, prediction check | built, with their tests |
 | layout of the other cells and of the whole OTA, hand-over LEF, Verilog-A model and datasheet | not built yet |
 
-Every binding row is met on the schematic at all 30 conditions in the run
+Every binding row is met on the schematic at all 30 conditions, at the bench
+levels of section 6 and with the drive and load of section 7, in the run
 `signoff run signoff/folded_cascode.toml` of this change, and each stays
 pending until the whole OTA is laid out. The worst figures are given below.
 
